@@ -1,0 +1,40 @@
+// Converter bench shell around the logic: one input vector and one output vector
+// for d_cosim, and a trace of every output word for the bench's post script.
+
+`timescale 1ns/1ps
+
+module adc_cosim (
+    input  wire       clk, rst_n, blank,
+    input  wire       c1u, c1d, c2u, c2d, c3u, c3d, c4u, c4d, c5u, c5d, c6u, c6d,
+    input  wire       f1, f2, f3,
+    output wire [7:0] dout,
+    output wire       valid, cal_fault,
+    output wire       s1_a, s1_b, s1_c, s1_hold, s2_a, s2_b, s2_c, s2_hold
+);
+
+    adc_logic logic_i (
+        .clk, .rst_n, .blank,
+        .comp_up({c6u, c5u, c4u, c3u, c2u, c1u}),
+        .comp_down({c6d, c5d, c4d, c3d, c2d, c1d}),
+        .flash({f3, f2, f1}),
+        .dout, .valid, .cal_fault,
+        .s1_a, .s1_b, .s1_c, .s1_hold, .s2_a, .s2_b, .s2_c, .s2_hold
+    );
+
+    // words are read at mid-cycle, half a period after the edge that set them
+    integer trace;
+    initial trace = $fopen("codes.txt", "w");
+
+    always @(negedge clk) begin
+        $fwrite(trace, "word %0.4f %0d %0d %0d\n", $realtime, dout, valid, cal_fault);
+        $fflush(trace);
+    end
+
+    always @(logic_i.cal2 or logic_i.cal1) begin
+        $fwrite(trace, "cal %0.4f %0d %0d %0d %0d\n", $realtime,
+                $signed(logic_i.cal2.offset), $signed(logic_i.cal2.inner),
+                $signed(logic_i.cal1.offset), $signed(logic_i.cal1.inner));
+        $fflush(trace);
+    end
+
+endmodule

@@ -1,0 +1,1 @@
+"""Incaline's behavioural model and the measurements of its benches."""

@@ -1,0 +1,121 @@
+import numpy as np
+import pytest
+
+from model import measure, netlist
+from model.converter_post import read_trace
+
+LSB = measure.LSB
+
+
+def test_ideal_codes_known_levels():
+    volts = [-0.5, -0.5 + 1.5 * LSB, 0.0, 0.5 - 0.5 * LSB, 0.7, -0.9]
+    assert list(measure.ideal_codes(volts)) == [0, 1, 128, 255, 255, 0]
+
+
+def test_ideal_codes_scale_matters():
+    # a full scale read as 2 V would put 0.25 V at code 160, not 192
+    assert measure.ideal_codes([0.25])[0] == 192
+
+
+def test_code_error_picks_largest_either_order():
+    assert measure.code_error_lsb([5, 1, 3], [1, 2, 3]) == 4
+    assert measure.code_error_lsb([1, 5, 3], [2, 1, 3]) == 4
+    assert measure.code_error_lsb([0, 3], [4, 2]) == 4
+    assert measure.code_error_lsb([3, 0], [2, 4]) == 4
+
+
+@pytest.mark.parametrize("codes, ideal", [([], []), ([1, np.nan], [1, 2]), ([1, 2, 3], [1, 2])])
+def test_code_error_refuses_bad_input(codes, ideal):
+    with pytest.raises(ValueError):
+        measure.code_error_lsb(codes, ideal)
+
+
+def test_crossings_by_edge():
+    time = np.linspace(0, 10, 11)
+    rising = measure.crossings(time, time, 2.5, "rise")
+    falling = measure.crossings(time, 10 - time, 2.5, "fall")
+    assert rising == pytest.approx([2.5])
+    assert falling == pytest.approx([7.5])
+    assert measure.crossings(time, time, 2.5, "fall").size == 0
+    with pytest.raises(ValueError):
+        measure.crossings(time, time, 2.5, "both")
+
+
+def test_power_sums_delivered_power():
+    assert measure.average_power_mw({"vdd": (1.8, -2e-3)}) == pytest.approx(3.6)
+    # a level that takes current back lowers the total
+    assert measure.average_power_mw({"vdd": (1.8, -2e-3), "vrefn": (0.4, 1e-3)}) == pytest.approx(3.2)
+    with pytest.raises(ValueError):
+        measure.average_power_mw({})
+    with pytest.raises(ValueError):
+        measure.average_power_mw({"vdd": (1.8, float("nan"))})
+
+
+def test_sndr_of_sine_with_known_spur():
+    n = np.arange(64)
+    signal = np.sin(2 * np.pi * 31 * n / 64) + 0.01 * np.sin(2 * np.pi * 7 * n / 64 + 0.3)
+    assert measure.sndr_db(signal, 31) == pytest.approx(40.0, abs=1e-6)
+    signal = np.sin(2 * np.pi * 31 * n / 64) + 0.02 * np.sin(2 * np.pi * 7 * n / 64 + 0.3)
+    assert measure.sndr_db(signal, 31) == pytest.approx(33.98, abs=0.01)
+    with pytest.raises(ValueError):
+        measure.sndr_db(signal, 40)
+
+
+def _linear_stage(levels, gain=1.93, offset=0.004):
+    vref = 0.5
+    digits = np.where(levels > vref / 4, 1, np.where(levels < -vref / 4, -1, 0))
+    return digits, gain * (levels - digits * vref / 2) + offset
+
+
+def test_fit_error_zero_for_linear_stage():
+    vref, gain, offset = 0.5, 1.93, 0.004
+    levels = np.linspace(-vref, vref, 65)
+    digits, residues = _linear_stage(levels, gain, offset)
+    points = [gain * vref / 2 + offset, gain * vref / 4 + offset, -gain * vref / 4 + offset]
+    assert measure.two_segment_fit_error(levels, digits, residues, *points) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("index, shift", [(40, 0.01), (40, -0.01), (20, 0.01)])
+def test_fit_error_of_known_residue_shift(index, shift):
+    vref, gain = 0.5, 1.93
+    levels = np.linspace(-vref, vref, 65)
+    digits, residues = _linear_stage(levels, gain, 0.0)
+    residues[index] += shift
+    points = [gain * vref / 2, gain * vref / 4, -gain * vref / 4]
+    expected = abs(shift) / gain / LSB
+    assert measure.two_segment_fit_error(levels, digits, residues, *points) == pytest.approx(expected, rel=1e-6)
+
+
+def test_fit_error_refuses_bad_points_and_lengths():
+    levels = np.linspace(-0.5, 0.5, 5)
+    digits, residues = _linear_stage(levels)
+    with pytest.raises(ValueError):
+        measure.two_segment_fit_error(levels, digits, residues, 0.1, 0.2, -0.2)
+    with pytest.raises(ValueError):
+        measure.two_segment_fit_error(levels[:-1], digits, residues, 0.48, 0.24, -0.24)
+
+
+def test_noise_root_sum_square():
+    assert measure.noise_uv({"a": 30.0, "b": 40.0}) == pytest.approx(50.0)
+    with pytest.raises(ValueError):
+        measure.noise_uv({"a": -1.0})
+    with pytest.raises(ValueError):
+        measure.noise_uv({})
+
+
+def test_mos_count_of_nested_netlist():
+    assert netlist.mos_count("tests/cases/two_level.sp") == 5
+
+
+def test_mos_count_refuses_unknown_subcircuit(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\nx1 a b missing_cell\n.end\n")
+    with pytest.raises(ValueError):
+        netlist.mos_count(deck)
+
+
+def test_trace_refuses_garbled_line(tmp_path):
+    trace = tmp_path / "codes.txt"
+    trace.write_text("word 12.0 128 1 0\nword 20.0 12x\n")
+    with pytest.raises(ValueError):
+        read_trace(trace)
