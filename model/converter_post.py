@@ -65,18 +65,21 @@ def main(folder):
     # sampling instants: the fall of the early phase in each cycle
     instants = measure.crossings(time, waves["v(xcore.ph1e)"], supply / 2, "fall")
     cycle_of_instant = np.floor((instants - EDGE_0) / PERIOD).astype(int)
-    sampled = dict(zip(cycle_of_instant, np.interp(instants, time, vdiff)))
+    instant = dict(zip(cycle_of_instant, instants))
 
     # words: each trace line is taken half a period after the edge that set it
     cycle_of_word = np.rint((words[:, 0] * 1e-9 - EDGE_0 - PERIOD / 2) / PERIOD).astype(int)
     sample = cycle_of_word - LATENCY
     judged = [(s, code) for s, code, valid in zip(sample, words[:, 1], words[:, 2])
-              if valid and s >= FIRST_JUDGED and s in sampled]
+              if valid and s >= FIRST_JUDGED and s in instant]
     if len(judged) < 40:
         raise ValueError(f"only {len(judged)} valid words from cycle {FIRST_JUDGED}")
     samples = np.array([s for s, _ in judged])
     codes = np.array([code for _, code in judged])
-    ideal = measure.ideal_codes([sampled[s] for s in samples])
+    instants = np.array([instant[s] for s in samples])
+    delay = measure.aperture_delay(time, vdiff, instants, codes)
+    held = np.interp(instants - delay, time, vdiff)
+    ideal = measure.ideal_codes(held)
     error = measure.code_error_lsb(codes, ideal)
 
     # power from the supply and every bench level
@@ -93,11 +96,12 @@ def main(folder):
     final = cals[-1]
     loaded = int(final[2] != B0[2] or final[4] != B0[1] or final[1] != 0 or final[3] != 0)
 
-    table = np.column_stack([samples, [sampled[s] for s in samples], ideal, codes])
+    table = np.column_stack([samples, held, ideal, codes])
     np.savetxt(folder / "converter_codes.csv", table, fmt=["%d", "%.6f", "%d", "%d"], delimiter=",",
                header="sample,vin_diff_v,ideal,dout", comments="")
 
     print(f"code_error_lsb = {error:g}")
+    print(f"aperture_delay_ps = {delay * 1e12:.0f}")
     print(f"power_mw = {power:.4f}")
     print(f"mos_count = {mos}")
     print(f"judged_words = {len(codes)}")

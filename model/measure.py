@@ -43,6 +43,27 @@ def crossings(time, volts, level, edge):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def aperture_delay(time, volts, instants, codes, longest=400e-12, step=1e-12):
+    """Delay between the nominal sampling instants and the input the codes represent.
+
+    A sampler's switch opens slightly ahead of its clock's midpoint, and the bottom plate
+    lags the pin, so each code stands for the input a fixed time before the clock edge.
+    The delay that gives the least rms code error against ideal quantisation is returned,
+    the shortest where several tie. It is one constant for the whole record.
+    """
+    codes = _finite("the codes", codes)
+    instants = _finite("the instants", instants)
+    if codes.shape != instants.shape:
+        raise ValueError("codes and instants differ in length")
+    best = None
+    for delay in np.arange(0, longest + step / 2, step):
+        ideal = ideal_codes(np.interp(instants - delay, time, volts))
+        rms = float(np.sqrt(np.mean((codes - ideal)**2)))
+        if best is None or rms < best[1] - 1e-12:
+            best = (float(delay), rms)
+    return best[0]
+
+
 def average_power_mw(sources):
     """Power delivered by the bench's sources: {name: (volts, mean current into the source's + terminal)}."""
     if not sources:

@@ -119,3 +119,15 @@ def test_trace_refuses_garbled_line(tmp_path):
     trace.write_text("word 12.0 128 1 0\nword 20.0 12x\n")
     with pytest.raises(ValueError):
         read_trace(trace)
+
+
+def test_aperture_delay_recovers_known_delay():
+    time = np.linspace(0, 600e-9, 60001)
+    volts = 0.445 * np.sin(2 * np.pi * 60.546875e6 * time + 0.5)
+    instants = 20e-9 + 8e-9 * np.arange(60)
+    codes = measure.ideal_codes(np.interp(instants - 137e-12, time, volts))
+    delay = measure.aperture_delay(time, volts, instants, codes)
+    assert abs(delay - 137e-12) < 15e-12
+    # a delay of the other sign is outside the search and ends at its edge, not at -137 ps
+    codes = measure.ideal_codes(np.interp(instants + 137e-12, time, volts))
+    assert measure.aperture_delay(time, volts, instants, codes) < 15e-12

@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases through it:
+headroom, range, start-up and stability at the worst corner with real loads, the logic's
+sequences, and the CPU time of the longest run. A second reading of the plan and the
+specification added the cases R1 to R6. The table keeps each finding that held, its fix,
+and the run or test that covers it. Figures quoted for a run name that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - The gain arithmetic gave A = 7/(1 + 2) = 2.33, less with body effect, and Cgd(1 + A) on
+       the top plate puts Cs/Ct near 0.7, so the stage gain came out near 1.6 to 1.7.
+     - blocks conversion
+     - A = gm RL/(1 + n gm Rs/2) with the top-plate parasitics counted, A near 2.8, pair in
+       its own p-well with the body at its source.
+     - converter bench prints each stage's gain as the calibration sees it; residue bench
+   * - 2
+     - A fixed tail current lets gm/I and the poly sheet resistance move the gain +8% at
+       ss_cold and -9% at ff_hot, so the back end overflows or the raw step doubles.
+     - blocks conversion and SNDR
+     - Tails from a constant-gm reference whose resistor is res_high_po matched to the loads,
+       with a start-up circuit.
+     - converter and amplifier benches at every corner; startup bench
+   * - 3
+     - The SNDR budget left out the raw step (2/G)^6 of gains under 2, about 1.4 LSB.
+     - blocks SNDR
+     - Gain window 1.90 to 1.96, raw step and rounding budgeted, 46 dB stretch expected unmet.
+     - model bench (not built yet, listed in signoff/pending)
+   * - 4
+     - With the Cs bottom plates floating, a one-sided 1 V move of Cd lifts the amplifier's
+       input common mode by about 0.33 V and changes the gain on every d = +-1 code.
+     - eats a margin
+     - Each Cd is split in halves resting at VREFN and VREFP that move in opposite directions.
+     - residue bench, whose 65 levels include d = +-1 codes
+   * - 5
+     - DAC switch gates on one comparator node only shift the latch threshold by tens of mV.
+     - blocks the comparator row
+     - Each latch node drives one equal inverter inside the comparator; the DAC hangs on the
+       inverter outputs.
+     - comparator bench with the real DAC, both polarities
+   * - 6
+     - At ss, 1.7 V, -20 C the top-plate switch at VTOP = 1.0 V, PMOS inputs near 0.9 V and an
+       NMOS to 0.85 V have no overdrive.
+     - blocks conversion at ss_cold
+     - Switch table with 0.15 V of overdrive at ss_cold, lvt top-plate switches, CMOS inputs
+       and shorts, VCAL moved to 0.30 to 0.55 V.
+     - converter at ss_cold; overdrive figures in doc/design_notes.md
+   * - 7
+     - A single-device short in stage 2 must pass 1.3 V in normal samples and 0.3 to 0.55 V in
+       steered ones.
+     - blocks SNDR
+     - CMOS short.
+     - converter (stage-2 gain read back in range); sampler bench
+   * - 8
+     - A steering line held for a whole clock drives the bottom plates during the short, so the
+       points come out about a third low.
+     - blocks conversion
+     - Steering gated with the stage's sampling phase inside the sampler.
+     - converter (calibration points read back)
+   * - 9
+     - Point a1 leaves the back end one clock after c2 and was mapped with the old stage-2 set.
+     - eats a margin
+     - MEA1 keeps raw words and maps them once the new stage-2 set has loaded.
+     - logic bench case with stage 2 at gain 1.85 and an offset (not built yet, listed)
+   * - 10
+     - 100 ps from the sampling instant to the latch, Cs lag and aperture make about 45 mV at
+       a Nyquist input.
+     - eats the margin
+     - Stage-1 comparators sense the Cs bottom plates; every comparator clock follows the fall
+       of its stage's early phase through one gate.
+     - converter at every corner; clockgen bench prints latch_after_early_ns
+   * - 11
+     - Point a puts the stage output at G Vref/2; above G Vref/2/(G - 1) the back end diverges,
+       so an offset of 25 mV at G = 1.97 overflows.
+     - eats the margin
+     - Gain 1.93 +-1.5%, amplifier input offset under 8 mV at 3 sigma.
+     - amplifier_offset bench and its row amp_offset (see R6)
+   * - 12
+     - ph2d is an RC delay and ph2e is not, so at ss_cold the settling window shrinks.
+     - eats a margin
+     - The delayed phase starts from the latch edge; window at least 1.9 ns at ss_cold.
+     - clockgen bench prints window_ns at every corner
+   * - 13
+     - Rs and the split tails raise amplifier noise to about 150 uV at the input, about 300 uV
+       in total.
+     - misses a stretch row
+     - Budget of 300 uV, stretch row expected unmet.
+     - noise bench
+   * - 14
+     - Comparators, gated steering, balanced DACs, CMOS switches and the clock generator come
+       to about 420 MOS against "near 300".
+     - misses a requirement
+     - Count printed by the converter bench and listed in signoff/pending; trim later.
+     - converter bench mos_count
+   * - R1
+     - Comparator digits reset shortly after the edge that captures them; a routed clock tree
+       later than that reset samples reset outputs.
+     - blocks conversion after layout
+     - Comparators now reset 0.74 ns (ff_hot) or later after the capturing edge. The flow must
+       constrain the 15 comparator inputs with the core's latest decision and earliest reset
+       times per capture edge and corner.
+     - clockgen bench reset_after_clk_ns; flow slack rows (flow not built yet, listed)
+   * - R2
+     - The start-up row passes when the reference never starts, because the settled value is
+       taken from the same stuck run.
+     - hides a dead chip
+     - The settled value comes from a separate run forced into the conducting state and is
+       checked against the design current.
+     - startup bench
+   * - R3
+     - A stage-2 hold line timed in whole clocks resets the comparators of the last pixel
+       before BLANK, or is still high when stage 2 must decide on a1.
+     - corrupts a pixel or a point
+     - Stage-2 steering and hold change on falling edges, hold from mid-cycle 0 to mid-cycle 3.
+     - converter (input present through blanking); logic bench case of a pixel before a
+       second BLANK (not built yet, listed)
+   * - R4
+     - BLANK is defined only for six cycles; a long BLANK either repeats the sequence into the
+       line or mixes old and new points.
+     - corrupts pixels or a set
+     - One sequence per rising edge of BLANK, then idle; a BLANK that falls early releases the
+       steering and discards the incomplete set.
+     - logic bench cases of long and short BLANK (not built yet, listed)
+   * - R5
+     - A five-point residue fit is forced through the point of largest error and reads a
+       second-order error 24 times low.
+     - hides a stage error
+     - The fit is built from points a, b and c alone with the calibration's formulas,
+       mirrored segment included, and applied to all 65 levels.
+     - residue bench; tests/test_measure.py
+   * - R6
+     - The 8 mV amplifier offset limit was never checked with mismatch.
+     - eats the margin
+     - Fixed-seed mismatch bench of the amplifier's input offset, three sigma held to 8 mV.
+     - amplifier_offset bench, row amp_offset

@@ -1,0 +1,63 @@
+"""Figures of the residue bench: stage 1 against the calibration's own two-segment fit."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .converter_post import read_log, read_waves
+
+PERIOD = 8e-9
+EDGE_0 = 17.05e-9
+POINT_CYCLES = (0, 1, 2)          # steered samples a, b, c
+LEVEL_CYCLES = range(3, 68)       # 65 levels
+
+
+def main(folder):
+    folder = Path(folder)
+    supply = read_log(folder / "run.log")["supply"]
+    waves = read_waves(folder / "waves.txt")
+    time = waves["time"]
+    vin = waves["v(inp)"] - waves["v(inn)"]
+    residue = waves["v(o1p)"] - waves["v(o1n)"]
+
+    # stage 1 samples at the fall of ph1e in its cycle; stage 2 takes the residue at
+    # the fall of ph2e, just after the next rising edge
+    sampled = measure.crossings(time, waves["v(ph1e)"], supply / 2, "fall")
+    taken = measure.crossings(time, waves["v(ph2e)"], supply / 2, "fall")
+    level = {int(np.floor((t - EDGE_0) / PERIOD)): float(np.interp(t, time, vin)) for t in sampled}
+    cycle_of = lambda t: int(np.floor((t - EDGE_0) / PERIOD)) - 1
+    out = {cycle_of(t): float(np.interp(t, time, residue)) for t in taken}
+    up = {cycle_of(t): float(np.interp(t, time, waves["v(c1u)"])) > supply / 2 for t in taken}
+    down = {cycle_of(t): float(np.interp(t, time, waves["v(c1d)"])) > supply / 2 for t in taken}
+
+    missing = [c for c in (*POINT_CYCLES, *LEVEL_CYCLES) if c not in out or c not in level]
+    if missing:
+        raise ValueError(f"no sample or residue in cycles {missing[:5]}")
+    held = [c for c in POINT_CYCLES if up[c] or down[c]]
+    if held:
+        raise ValueError(f"stage 1 decided in steered cycles {held}, so its comparators were not held")
+
+    point_a, point_b, point_c = (out[c] for c in POINT_CYCLES)
+    levels = np.array([level[c] for c in LEVEL_CYCLES])
+    digits = np.array([int(up[c]) - int(down[c]) for c in LEVEL_CYCLES])
+    residues = np.array([out[c] for c in LEVEL_CYCLES])
+    error = measure.two_segment_fit_error(levels, digits, residues, point_a, point_b, point_c)
+
+    print(f"fit_error_lsb = {error:.4f}")
+    print(f"point_a_v = {point_a:.5f}")
+    print(f"point_b_v = {point_b:.5f}")
+    print(f"point_c_v = {point_c:.5f}")
+    print(f"stage_gain = {(point_b - point_c) / 0.25:.4f}")
+    print(f"codes_up = {int(np.sum(digits == 1))}")
+    print(f"codes_down = {int(np.sum(digits == -1))}")
+    return 0
+
+
+if __name__ == "__main__":
+    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
+    if not folder:
+        sys.exit("residue_post: set SIGNOFF_DIR or give the run folder")
+    sys.exit(main(folder))

@@ -1,0 +1,27 @@
+* bias: constant-gm reference for the amplifier tails, with start-up and IBIAS diodes
+.subckt bias ibias vtail vchp vchn vdd vss
+
+* beta multiplier: the pair device at the pair's own current density, body at source
+xm1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.2 as=1.044 ad=1.044 ps=7.78 pd=7.78 $ 50 uA at the pairs' current density, so gm tracks them
+xm2 vbp vbn sr sr sky130_fd_pr__nfet_01v8_lvt w=14.4 l=0.2 as=4.176 ad=4.176 ps=29.38 pd=29.38 $ K = 4
+xr0 sr r1 vss sky130_fd_pr__res_high_po w=5.73 l=8.8 $ strips of the load width, so gm R and the gain hold
+xr1 r1 r2 vss sky130_fd_pr__res_high_po w=5.73 l=8.8
+xr2 r2 vss vss sky130_fd_pr__res_high_po w=5.73 l=8.8
+xm3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 50 uA, long for matching and output resistance
+xm4 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
+* tail gate line, a diode at the tails' own length
+xm5 vtail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xmt vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ 50 uA, tails are 18, 12 and 8 times wider
+
+* start-up: st is pulled up until the tail line carries current, and pulls vbp down
+xs1 st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ about 1 uA pull-up
+xs2 st vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ outruns the pull-up once vtail is up, st sits at 15 mV
+xs3 vbp st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ kick into the PMOS mirror
+
+* IBIAS diodes for the threshold chains
+xrin ibias vchn vss sky130_fd_pr__res_high_po w=1.41 l=1 $ joins the pin to the diode, 9 mV at 20 uA
+xdn vchn vchn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ IBIAS diode
+xcn vchp vchn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 20 uA copy
+xdp vchp vchp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 20 uA PMOS diode
+.ends bias
