@@ -49,3 +49,13 @@ bench).
 inverter before the top plates open, so kickback lands on the bottom plates at the sampling
 instant. Comparator clocks now follow the fall of the early phase through one gate (62 to
 104 ps later, clockgen bench latch_after_early_ns).
+
+## Logic
+
+**Unknown outputs in the first reset test.** The first run counted five unknown samples. One
+was the bench's: it held RST_N low from time zero, so no reset edge ever reached the
+asynchronous flops before the first clock. The other four were DOUT carrying unknown
+comparator inputs through the pipeline for four cycles after reset, while VALID was low.
+The bench now asserts reset with an edge at 1 ns and drives known inputs from the moment reset
+is released, as the core's comparators do once the clock runs. DOUT is not masked while VALID
+is low.
