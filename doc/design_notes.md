@@ -36,6 +36,16 @@ constant delay and prints it as aperture_delay_ps.
 ngspice with a segmentation fault; the bench uses (a + b)/2 - |a - b|/2. Two devices named
 `xtopp` in one cell were renamed.
 
+## Sub-DAC
+
+**DAC half moved two thirds of the way at ss_cold.** The rising half of each decision was
+driven by an inverter whose gate was the other half's bottom plate, swinging only between
+VREFN and VREFP. Its PMOS then had 1.0 V of gate drive against a threshold near 0.9 V with
+body effect, and at ss_cold the residue of every d = +-1 level was off by about 0.17 V (residue
+bench, fit error 23.6 LSB at ss_cold, 0.58 LSB at tt). Each comparator output now also drives
+a full-swing inverter whose output gates the rising half, so every DAC device sees at least
+1.3 V of drive.
+
 ## Clock generator
 
 **Settling window too short at ss_cold.** The first delayed phases were ph2 delayed by an RC

@@ -1,0 +1,79 @@
+# Incaline
+
+Incaline is an 8-bit, 125 MS/s pipelined ADC IP for SKY130 with a 1.0 V peak-to-peak
+differential full scale (LSB 3.906 mV). It digitises the multiplexed column stream of a CMOS
+image sensor. Six 1.5-bit stages amplify their residues with open-loop, source-degenerated,
+resistively loaded differential pairs at a gain just under 2, a 2-bit flash ends the pipe,
+and logic aligns and adds the raw digits. In every line-blanking interval the logic steers
+stage 2 and then stage 1 to Vref/2, Vref/4 and -Vref/4 and corrects both stages with the
+linear-approximation calibration of Shen and Lee ("A Linear-Approximation Technique for
+Digitally-Calibrated Pipelined A/D Converters", sections II and III), so pixel data is never
+interrupted.
+
+```
+  VINP/VINN -> [stage 1] -> [stage 2] -> [stage 3] -> ... -> [stage 6] -> [flash 2b]
+               bootstrapped  steered       |                   |            |
+               and steered      |          d3                  d6           f1 f2 f3
+                  d1            d2         |                   |            |
+                  +-------------+----------+-- 15 comparator digits -------+
+                                v
+   CLK BLANK RST_N -> [logic: capture, align, add | MEA2 CAL2 | MEA1 CAL1 | control] -> DOUT[7:0] VALID CAL_FAULT
+                                | s1_a s1_b s1_c s1_hold s2_a s2_b s2_c s2_hold
+   CLK -> [clockgen] -> ph1 ph1e ph1d ph2 ph2e ph2d and comparator clocks
+   [bias: constant-gm reference with start-up] -> amplifier tails      IBIAS -> threshold chains
+```
+
+## Results
+
+RESULTS_TABLE
+
+Every figure above comes from the schematic netlists (hand-written SPICE with junction areas
+and estimated wire loads), simulated by the sign-off run named in the table; nothing is
+drawn or extracted yet. Rows that are not met, and parts not built yet, are listed in
+[signoff/pending](signoff/pending), which CI prints.
+
+## Using it
+
+Two commands do all the set-up on a fresh machine of this project's kind (Debian with the
+open-source analog tools installed):
+
+| Command | What it does |
+|---|---|
+| `make converter` | installs the Python packages, builds the logic for d_cosim, runs the whole converter at the typical corner and writes `doc/converter_tt.png`, DOUT against ideal quantisation |
+| `make test` | installs and builds the same, runs the pytest tests, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+
+The project needs these tools on the PATH: `signoff` (the sign-off command; only a last line of
+`SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that failed is on the
+open list), ngspice 45 with its d_cosim bridge to Icarus Verilog (`ivlng.so`), Icarus Verilog 13,
+and Python 3.11 with the packages in `requirements.txt`. `.ci/run` installs the rest and calls
+`make test`.
+
+## Interfaces
+
+| Pin | Direction | Level |
+|---|---|---|
+| VINP, VINN | analog in | 0.9 V common mode, +-0.25 V each, 25 ohm source |
+| VREFP, VREFN | reference | 1.4 V and 0.4 V, decoupled with 100 pF |
+| VTOP | reference | 1.0 V, top-plate reset and amplifier input common mode |
+| VCAL0, VCAL1, VCAL2 | reference | 0.300, 0.425, 0.550 V |
+| IBIAS | bias | 20 uA into the core |
+| CLK | clock | 125 MHz, full swing |
+| BLANK | logic in | a rising edge starts one calibration of six cycles |
+| RST_N | logic in | asynchronous reset to nominal correction parameters |
+| DOUT[7:0], VALID | logic out | a word six cycles after its sample; VALID low for calibration samples |
+| CAL_FAULT | logic out | high after a measured set failed its range check and was dropped |
+| VDD, VSS | supply | 1.7 to 1.9 V |
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| spice | one subcircuit a file; stage_s1, stage_s2, stage, flash and adc_core wire the leaves |
+| benches | ngspice decks, the d_cosim shell of the logic, and the reset test |
+| rtl | the logic in SystemVerilog |
+| model | measurements and post scripts of the benches (Python) |
+| signoff | the configuration, the copy of the locked limits, and the open list |
+| tests | pytest tests, cases and the planted faults |
+| doc | design review, design notes, plots |
+
+CI_TIMES
