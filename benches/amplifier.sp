@@ -1,11 +1,15 @@
-Residue amplifiers: stage gain, cubic term, offset and settling
-* Each amplifier sits behind its own capdac and drives the next stage's input
-* switch and capdac plus 30 fF for two comparators and a threshold tap. Eleven
-* 16 ns cycles step the Cs bottom plates by 0, +-s, +-Vref/8, +-Vref/4,
-* +-3Vref/8 and +-Vref/2 (s = Vref/32), and the output is read 10 ns after
-* release. The cubic term is a3 (Vref/2)^2 / a1 from a fit of the odd part,
-* negative for compression. Top-plate switches here stand in for the
-* sampler's: lvt NMOS with the body at VTOP, a few hundred ohms at ss_cold.
+Residue amplifiers in their stages: windowed and static stage gain, cubic term, offset, settling
+* Three chains, each a real stage driving the real next stage: stage_s1 into
+* stage_s2, stage_s2 into stage, stage into stage. Each cycle is 16 ns: the
+* stage under test samples in ph1 as in the converter, then amplifies for
+* 11 ns so the static output can be read too. Its comparators are held in
+* reset, so d = 0 and the residue is G times the sampled input. The next
+* stage tracks through the whole amplify phase with its top plates at VTOP,
+* so its bottom-plate difference at 8.1 ns, the instant the converter's
+* ph2e opens them, is the value that the next stage would hold.
+* The output is released after the comparator latch by the clock
+* generator's delay at the corner (1.27 ns tt, 1.64 ns ss_cold, 1.03 ns
+* ff_hot), told apart by the supply.
 
 * supplies and references
 vsupply vdd 0 {vdd}
@@ -18,99 +22,134 @@ crefn vrefn 0 100p
 vtop_source vtop_s 0 1.0
 rtop vtop_s vtop 10
 ctop vtop 0 100p
+vcal0_source vcal0_s 0 0.300
+rcal0 vcal0_s vcal0 10
+ccal0 vcal0 0 100p
+vcal1_source vcal1_s 0 0.425
+rcal1 vcal1_s vcal1 10
+ccal1 vcal1 0 100p
+vcal2_source vcal2_s 0 0.550
+rcal2 vcal2_s vcal2 10
+ccal2 vcal2 0 100p
 ibias_source vdd ibias 20u
 
 xbias ibias vtail vchp vchn vdd 0 bias
+cwtail vtail 0 30f
 
-* clocks: top plates reset 0.2 to 3.7 ns, outputs released at 5.5 ns
-vphe phe_s 0 pulse(0 {vdd} 0.1n 0.1n 0.1n 3.4n 16n)
-rphe phe_s phe 50
-vrstb rstb_s 0 pulse(0 {vdd} 5.4n 0.1n 0.1n 10.3n 16n)
+.include spice/stage_s1.sp
+.include spice/stage_s2.sp
+.include spice/stage.sp
+
+* phases, 100 ps edges through 50 ohm, times of the edge midpoints
+.param release = {vdd < 1.75 ? 1.64n : (vdd > 1.85 ? 1.03n : 1.27n)}
+* ph1 0.2 to 4.2 ns, ph1e falls at 4.1 ns
+vph1 ph1_s 0 pulse(0 {vdd} 0.15n 0.1n 0.1n 3.9n 16n)
+vph1b ph1b_s 0 pulse({vdd} 0 0.15n 0.1n 0.1n 3.9n 16n)
+vph1e ph1e_s 0 pulse(0 {vdd} 0.15n 0.1n 0.1n 3.8n 16n)
+vph1eb ph1eb_s 0 pulse({vdd} 0 0.15n 0.1n 0.1n 3.8n 16n)
+* amplify phase 4.4 to 15.8 ns, next stage opens its top plates at 15.7 ns
+vph2 ph2_s 0 pulse(0 {vdd} 4.35n 0.1n 0.1n 11.3n 16n)
+vph2b ph2b_s 0 pulse({vdd} 0 4.35n 0.1n 0.1n 11.3n 16n)
+vph2e ph2e_s 0 pulse(0 {vdd} 4.35n 0.1n 0.1n 11.2n 16n)
+vph2eb ph2eb_s 0 pulse({vdd} 0 4.35n 0.1n 0.1n 11.2n 16n)
+* output release after the latch at 4.1 ns, falls with ph2
+vrstb rstb_s 0 pulse(0 {vdd} {4.05n + release} 0.1n 0.1n {11.6n - release} 16n)
+rph1 ph1_s ph1 50
+rph1b ph1b_s ph1_b 50
+rph1e ph1e_s ph1e 50
+rph1eb ph1eb_s ph1e_b 50
+rph2 ph2_s ph2 50
+rph2b ph2b_s ph2_b 50
+rph2e ph2e_s ph2e 50
+rph2eb ph2eb_s ph2e_b 50
 rrstb rstb_s rstb 50
+cwph1 ph1 0 30f
+cwph1b ph1_b 0 30f
+cwph2 ph2 0 30f
+cwph2b ph2_b 0 30f
 
-* bottom plates: sampled level until 4.1 ns, shorted level after
-vbotp botp_s 0 pwl(0 0.9
-+ 16n 0.9 16.1n 0.9078125 20.1n 0.9078125 20.2n 0.9
-+ 32n 0.9 32.1n 0.8921875 36.1n 0.8921875 36.2n 0.9
-+ 48n 0.9 48.1n 0.93125 52.1n 0.93125 52.2n 0.9
-+ 64n 0.9 64.1n 0.86875 68.1n 0.86875 68.2n 0.9
-+ 80n 0.9 80.1n 0.9625 84.1n 0.9625 84.2n 0.9
-+ 96n 0.9 96.1n 0.8375 100.1n 0.8375 100.2n 0.9
-+ 112n 0.9 112.1n 0.99375 116.1n 0.99375 116.2n 0.9
-+ 128n 0.9 128.1n 0.80625 132.1n 0.80625 132.2n 0.9
-+ 144n 0.9 144.1n 1.025 148.1n 1.025 148.2n 0.9
-+ 160n 0.9 160.1n 0.775 164.1n 0.775 164.2n 0.9)
-vbotn botn_s 0 pwl(0 0.9
-+ 16n 0.9 16.1n 0.8921875 20.1n 0.8921875 20.2n 0.9
-+ 32n 0.9 32.1n 0.9078125 36.1n 0.9078125 36.2n 0.9
-+ 48n 0.9 48.1n 0.86875 52.1n 0.86875 52.2n 0.9
-+ 64n 0.9 64.1n 0.93125 68.1n 0.93125 68.2n 0.9
-+ 80n 0.9 80.1n 0.8375 84.1n 0.8375 84.2n 0.9
-+ 96n 0.9 96.1n 0.9625 100.1n 0.9625 100.2n 0.9
-+ 112n 0.9 112.1n 0.80625 116.1n 0.80625 116.2n 0.9
-+ 128n 0.9 128.1n 0.99375 132.1n 0.99375 132.2n 0.9
-+ 144n 0.9 144.1n 0.775 148.1n 0.775 148.2n 0.9
-+ 160n 0.9 160.1n 1.025 164.1n 1.025 164.2n 0.9)
+* steering and hold lines idle, comparator clocks held in reset
+vidle idle 0 {vdd}
+vck ck 0 0
 
-* stage 1: capdac_s1, amp_s1, stage-2 load
-rbp1 botp_s bp1 25
-rbn1 botn_s bn1 25
-xcap1 tp1 tn1 bp1 bn1 0 0 vrefp vrefn vdd 0 capdac_s1
-xtop1p tp1 phe vtop vtop sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xtop1n tn1 phe vtop vtop sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xamp1 tn1 tp1 op1 on1 rstb vtail vdd 0 amp_s1
-xlsn1p op1 vdd lp1 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xlsp1p op1 0 lp1 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xlsn1n on1 vdd ln1 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xlsp1n on1 0 ln1 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xnext1 ltp1 ltn1 lp1 ln1 0 0 vrefp vrefn vdd 0 capdac_s2
-xltop1p ltp1 vdd vtop vtop sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xltop1n ltn1 vdd vtop vtop sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xcmp1p 0 op1 sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
-xcmp1n 0 on1 sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
+* levels: 0, +-s, +-Vref/8, +-Vref/4, +-3Vref/8, +-Vref/2 (s = Vref/32), one a cycle
+.param cm1 = 0.9
+.param cm2 = {vdd - 0.55}
 
-* stage 2: capdac_s2, amp_s2, stage-3 load
-rbp2 botp_s bp2 25
-rbn2 botn_s bn2 25
-xcap2 tp2 tn2 bp2 bn2 0 0 vrefp vrefn vdd 0 capdac_s2
-xtop2p tp2 phe vtop vtop sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xtop2n tn2 phe vtop vtop sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xamp2 tn2 tp2 op2 on2 rstb vtail vdd 0 amp_s2
-xlsn2p op2 vdd lp2 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xlsp2p op2 0 lp2 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xlsn2n on2 vdd ln2 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xlsp2n on2 0 ln2 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xnext2 ltp2 ltn2 lp2 ln2 0 0 vrefp vrefn vdd 0 capdac
-xltop2p ltp2 vdd vtop vtop sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xltop2n ltn2 vdd vtop vtop sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xcmp2p 0 op2 sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
-xcmp2n 0 on2 sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
+vin1p in1p_s 0 pwl(0 {cm1} 16n {cm1+0} 16.1n {cm1+0.0078125} 32n {cm1+0.0078125} 32.1n {cm1-0.0078125}
++ 48n {cm1-0.0078125} 48.1n {cm1+0.03125} 64n {cm1+0.03125} 64.1n {cm1-0.03125}
++ 80n {cm1-0.03125} 80.1n {cm1+0.0625} 96n {cm1+0.0625} 96.1n {cm1-0.0625}
++ 112n {cm1-0.0625} 112.1n {cm1+0.09375} 128n {cm1+0.09375} 128.1n {cm1-0.09375}
++ 144n {cm1-0.09375} 144.1n {cm1+0.125} 160n {cm1+0.125} 160.1n {cm1-0.125})
+vin1n in1n_s 0 pwl(0 {cm1} 16n {cm1+0} 16.1n {cm1-0.0078125} 32n {cm1-0.0078125} 32.1n {cm1+0.0078125}
++ 48n {cm1+0.0078125} 48.1n {cm1-0.03125} 64n {cm1-0.03125} 64.1n {cm1+0.03125}
++ 80n {cm1+0.03125} 80.1n {cm1-0.0625} 96n {cm1-0.0625} 96.1n {cm1+0.0625}
++ 112n {cm1+0.0625} 112.1n {cm1-0.09375} 128n {cm1-0.09375} 128.1n {cm1+0.09375}
++ 144n {cm1+0.09375} 144.1n {cm1-0.125} 160n {cm1-0.125} 160.1n {cm1+0.125})
+vin2p in2p_s 0 pwl(0 {cm2} 16n {cm2+0} 16.1n {cm2+0.0078125} 32n {cm2+0.0078125} 32.1n {cm2-0.0078125}
++ 48n {cm2-0.0078125} 48.1n {cm2+0.03125} 64n {cm2+0.03125} 64.1n {cm2-0.03125}
++ 80n {cm2-0.03125} 80.1n {cm2+0.0625} 96n {cm2+0.0625} 96.1n {cm2-0.0625}
++ 112n {cm2-0.0625} 112.1n {cm2+0.09375} 128n {cm2+0.09375} 128.1n {cm2-0.09375}
++ 144n {cm2-0.09375} 144.1n {cm2+0.125} 160n {cm2+0.125} 160.1n {cm2-0.125})
+vin2n in2n_s 0 pwl(0 {cm2} 16n {cm2+0} 16.1n {cm2-0.0078125} 32n {cm2-0.0078125} 32.1n {cm2+0.0078125}
++ 48n {cm2+0.0078125} 48.1n {cm2-0.03125} 64n {cm2-0.03125} 64.1n {cm2+0.03125}
++ 80n {cm2+0.03125} 80.1n {cm2-0.0625} 96n {cm2-0.0625} 96.1n {cm2+0.0625}
++ 112n {cm2+0.0625} 112.1n {cm2-0.09375} 128n {cm2-0.09375} 128.1n {cm2+0.09375}
++ 144n {cm2+0.09375} 144.1n {cm2-0.125} 160n {cm2-0.125} 160.1n {cm2+0.125})
+* converter input through 25 ohm a side, later stages through about their driver's load
+rin1p in1p_s in1p 25
+rin1n in1n_s in1n 25
+rin2p in2p_s in2p 600
+rin2n in2n_s in2n 600
+rin3p in2p_s in3p 600
+rin3n in2n_s in3n 600
 
-* stage 3: capdac, amp, stage-4 load
-rbp3 botp_s bp3 25
-rbn3 botn_s bn3 25
-xcap3 tp3 tn3 bp3 bn3 0 0 vrefp vrefn vdd 0 capdac
-xtop3p tp3 phe vtop vtop sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xtop3n tn3 phe vtop vtop sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xamp3 tn3 tp3 op3 on3 rstb vtail vdd 0 amp
-xlsn3p op3 vdd lp3 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xlsp3p op3 0 lp3 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xlsn3n on3 vdd ln3 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xlsp3n on3 0 ln3 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xnext3 ltp3 ltn3 lp3 ln3 0 0 vrefp vrefn vdd 0 capdac
-xltop3p ltp3 vdd vtop vtop sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xltop3n ltn3 vdd vtop vtop sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xcmp3p 0 op3 sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
-xcmp3n 0 on3 sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
+* stage 1 into stage 2
+xdut1 in1p in1n op1 on1 vtop vcal0 vcal1 vcal2 idle idle idle idle ph1 ph1_b ph1e ph1e_b ph2 ph2_b ck rstb
++ vrefp vrefn vtail vchp vchn u1 d1 vdd 0 stage_s1
+xnext1 op1 on1 n1p n1n vtop vcal0 vcal1 vcal2 idle idle idle idle ph2 ph2_b ph2e ph2e_b ph1 ph1_b ck 0
++ vrefp vrefn vtail vchp vchn nu1 nd1 vdd 0 stage_s2
+cw1p op1 0 15f
+cw1n on1 0 15f
 
-.save v(vdd) v(op1) v(on1) v(op2) v(on2) v(op3) v(on3) i(vsupply)
+* stage 2 into stage 3
+xdut2 in2p in2n op2 on2 vtop vcal0 vcal1 vcal2 idle idle idle idle ph1 ph1_b ph1e ph1e_b ph2 ph2_b ck rstb
++ vrefp vrefn vtail vchp vchn u2 d2 vdd 0 stage_s2
+xnext2 op2 on2 n2p n2n vtop ph2 ph2_b ph2e ph2e_b ph1 ph1_b ck 0 vrefp vrefn vtail vchp vchn nu2 nd2 vdd 0 stage
+cw2p op2 0 12f
+cw2n on2 0 12f
+
+* stage 3 into stage 4
+xdut3 in3p in3n op3 on3 vtop ph1 ph1_b ph1e ph1e_b ph2 ph2_b ck rstb vrefp vrefn vtail vchp vchn u3 d3 vdd 0 stage
+xnext3 op3 on3 n3p n3n vtop ph2 ph2_b ph2e ph2e_b ph1 ph1_b ck 0 vrefp vrefn vtail vchp vchn nu3 nd3 vdd 0 stage
+cw3p op3 0 12f
+cw3n on3 0 12f
+
+* amplifier power: its own bias and one amplifier of each kind, outputs released
+vpower_bias vdd_bias 0 {vdd}
+vpower1 vdd_amp1 0 {vdd}
+vpower2 vdd_amp2 0 {vdd}
+vpower3 vdd_amp3 0 {vdd}
+ibias_power vdd_bias ibias_p 20u
+xbias_power ibias_p vtail_p vchp_p vchn_p vdd_bias 0 bias
+xamp_power1 vtop vtop p1p p1n vdd_amp1 vtail_p vdd_amp1 0 amp_s1
+xamp_power2 vtop vtop p2p p2n vdd_amp2 vtail_p vdd_amp2 0 amp_s2
+xamp_power3 vtop vtop p3p p3n vdd_amp3 vtail_p vdd_amp3 0 amp
+
+.save v(op1) v(on1) v(op2) v(on2) v(op3) v(on3)
+.save v(xnext1.botp) v(xnext1.botn) v(xnext2.botp) v(xnext2.botn) v(xnext3.botp) v(xnext3.botn)
+.save v(xdut1.topp) v(xdut1.topn) v(xdut2.topp) v(xdut2.topn) v(xdut3.topp) v(xdut3.topn)
+.save i(vpower_bias) i(vpower1) i(vpower2) i(vpower3) v(rstb)
+.csparam release_time = {release}
+.csparam supply_level = {vdd}
 
 .control
 set num_threads=1
 tran 10p 176n
 
-* static levels, read 10 ns after release
 let x = vector(11)
+
+let x[0] = 0
 let x[1] = 0.015625
 let x[2] = -0.015625
 let x[3] = 0.0625
@@ -124,29 +163,66 @@ let x[10] = -0.25
 
 let failed = 0
 let gains = vector(3)
+let static_gains = vector(3)
+let amp_gains = vector(3)
 let cubics = vector(3)
 let offsets = vector(3)
 let taus = vector(3)
+let out1 = v(op1) - v(on1)
+let out2 = v(op2) - v(on2)
+let out3 = v(op3) - v(on3)
+let held1 = v(xnext1.botp) - v(xnext1.botn)
+let held2 = v(xnext2.botp) - v(xnext2.botn)
+let held3 = v(xnext3.botp) - v(xnext3.botn)
+let top1 = v(xdut1.topn) - v(xdut1.topp)
+let top2 = v(xdut2.topn) - v(xdut2.topp)
+let top3 = v(xdut3.topn) - v(xdut3.topp)
 foreach stage 1 2 3
-  let out = v(op$stage) - v(on$stage)
+  let out = out$stage
+  let held = held$stage
+  let top = top$stage
+
+  * sampled at 8.1 ns and settled at 15.5 ns in every cycle
   let y = vector(11)
+  let z = vector(11)
   let k = 0
   while k < 11
-    let tread = 16e-9 * k + 15.5e-9
+    let twindow = 16e-9 * k + 8.1e-9
+    let tstatic = 16e-9 * k + 15.5e-9
     let level = -99
-    meas tran level find out at=$&tread
+    meas tran level find held at=$&twindow
     if level < -9
       let failed = 1
     end
     let y[k] = level
+    let level = -99
+    meas tran level find out at=$&tstatic
+    if level < -9
+      let failed = 1
+    end
+    let z[k] = level
     let k = k + 1
   end
 
-  * small-signal gain and output offset
+  * amplifier alone, settled
+  let tplus = 16e-9 + 15.5e-9
+  let tminus = 32e-9 + 15.5e-9
+  let topplus = -99
+  let topminus = -99
+  meas tran topplus find top at=$&tplus
+  meas tran topminus find top at=$&tminus
+  if topminus < -9
+    let failed = 1
+    let topminus = -1
+  end
+  let amp_gain = (z[1] - z[2]) / (topplus - topminus)
+
+  * small-signal gains and output offset
   let g = (y[1] - y[2]) / (2 * x[1])
+  let gs = (z[1] - z[2]) / (2 * x[1])
   let offset = y[0] * 1000
 
-  * odd part of the transfer, least-squares a1 x + a3 x^3
+  * odd part of the windowed transfer, least-squares a1 x + a3 x^3
   let s11 = 0
   let s13 = 0
   let s33 = 0
@@ -168,14 +244,16 @@ foreach stage 1 2 3
   let a3 = (s11 * b3 - s13 * b1) / det
   let cubic = a3 * 0.25^2 / a1
 
-  * settling of the +Vref/2 step after release at 149.5 ns, from 10% to 1% error
-  let final = y[9]
+  * settling of the +Vref/2 step, from 10% to 1% error of its static level
+  let final = z[9]
   let v90 = final * 0.9
   let v99 = final * 0.99
+  let tstart = 16e-9 * 9 + 4.1e-9
+  let tstop = 16e-9 * 9 + 15.5e-9
   let t90 = -1
   let t99 = -1
-  meas tran t90 when out=$&v90 rise=1 from=149.4n to=159.5n
-  meas tran t99 when out=$&v99 rise=1 from=149.4n to=159.5n
+  meas tran t90 when out=$&v90 rise=1 from=$&tstart to=$&tstop
+  meas tran t99 when out=$&v99 rise=1 from=$&tstart to=$&tstop
   if t90 < 0
     let failed = 1
   end
@@ -186,6 +264,8 @@ foreach stage 1 2 3
 
   let index = $stage - 1
   let gains[index] = g
+  let static_gains[index] = gs
+  let amp_gains[index] = amp_gain
   let cubics[index] = cubic
   let offsets[index] = offset
   let taus[index] = tau
@@ -195,6 +275,12 @@ end
 let g1 = gains[0]
 let g2 = gains[1]
 let g3 = gains[2]
+let static_g1 = static_gains[0]
+let static_g2 = static_gains[1]
+let static_g3 = static_gains[2]
+let amp_gain1 = amp_gains[0]
+let amp_gain2 = amp_gains[1]
+let amp_gain3 = amp_gains[2]
 let cubic1 = cubics[0]
 let cubic2 = cubics[1]
 let cubic3 = cubics[2]
@@ -204,9 +290,16 @@ let offset3 = offsets[2]
 let tau1 = taus[0]
 let tau2 = taus[1]
 let tau3 = taus[2]
+let window = (8.1e-9 - 4.1e-9 - release_time) * 1e9
 echo "g1 = $&g1"
 echo "g2 = $&g2"
 echo "g3 = $&g3"
+echo "static_g1 = $&static_g1"
+echo "static_g2 = $&static_g2"
+echo "static_g3 = $&static_g3"
+echo "amp_gain1 = $&amp_gain1"
+echo "amp_gain2 = $&amp_gain2"
+echo "amp_gain3 = $&amp_gain3"
 echo "cubic1 = $&cubic1"
 echo "cubic2 = $&cubic2"
 echo "cubic3 = $&cubic3"
@@ -216,13 +309,22 @@ echo "offset3_mv = $&offset3"
 echo "tau1_ns = $&tau1"
 echo "tau2_ns = $&tau2"
 echo "tau3_ns = $&tau3"
+echo "window_ns = $&window"
 
-* three amplifiers and the bias, outputs released
-meas tran isupply avg i(vsupply) from=150n to=159n
-let supply = v(vdd)
-meas tran vsupply_level avg supply from=150n to=159n
-let power = -isupply * vsupply_level * 1000
-echo "bench_power_mw = $&power"
+* six amplifiers and the bias
+let ibias_cell = -1
+let iamp1 = -1
+let iamp2 = -1
+let iamp3 = -1
+meas tran ibias_cell avg i(vpower_bias) from=150n to=159n
+meas tran iamp1 avg i(vpower1) from=150n to=159n
+meas tran iamp2 avg i(vpower2) from=150n to=159n
+meas tran iamp3 avg i(vpower3) from=150n to=159n
+if iamp3 > 0
+  let failed = 1
+end
+let amplifier_power = -(ibias_cell + iamp1 + iamp2 + 4 * iamp3) * supply_level * 1000
+echo "amplifier_power_mw = $&amplifier_power"
 if failed > 0
   echo "error: a measurement failed"
   quit 1

@@ -14,8 +14,8 @@ xt1 sp vtail vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 as=27.84 ad=27.84 ps=192.5
 xt2 sn vtail vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 as=27.84 ad=27.84 ps=192.58 pd=192.58
 
 * degeneration, two strips in parallel
-xrs00 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=13.06 $ sets A with the loads
-xrs10 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=13.06
+xrs00 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=14.1 $ stage gain 1.93 at tt with the real sampler and next stage
+xrs10 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=14.1
 
 * loads, two strips in series a side
 xla00 vdd la01 vss sky130_fd_pr__res_high_po w=5.73 l=10.85 $ 0.55 V drop at tt

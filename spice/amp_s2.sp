@@ -14,8 +14,8 @@ xt1 sp vtail vss vss sky130_fd_pr__nfet_01v8 w=144 l=1 as=41.76 ad=41.76 ps=288.
 xt2 sn vtail vss vss sky130_fd_pr__nfet_01v8 w=144 l=1 as=41.76 ad=41.76 ps=288.58 pd=288.58
 
 * degeneration, two strips in parallel
-xrs00 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=10.7 $ sets A with the loads
-xrs10 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=10.7
+xrs00 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=10.03 $ stage gain 1.92 at tt with the real sampler and next stage
+xrs10 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=10.03
 
 * loads, two strings of three strips a side
 xla00 vdd la01 vss sky130_fd_pr__res_high_po w=5.73 l=9.5 $ 0.55 V drop at tt

@@ -60,6 +60,74 @@ inverter before the top plates open, so kickback lands on the bottom plates at t
 instant. Comparator clocks now follow the fall of the early phase through one gate (62 to
 104 ps later, clockgen bench latch_after_early_ns).
 
+## Comparator and threshold chains
+
+**Chain common mode off by up to 200 mV.** The first chain fed a PMOS source and an NMOS sink
+into one tapped midpoint of 200 kohm. The two mirror currents differ by 10 to 17% over corners,
+and the difference shifted the common mode by tens to hundreds of mV; the comparator's
+threshold moves 0.3 to 0.55 mV per mV of common-mode difference between its pairs. Each
+threshold node now has its own two 385 kohm taps, so the difference current returns through
+the taps alone, and the mirrors run 0.3 uA at l = 12.
+
+**Floating summing nodes.** With only the latch nodes reset, the summing nodes kept charge
+coupled from the inputs through Cgd and moved the threshold by +3 to +15 mV, more at high
+common mode. Two more reset devices clear them, so the comparator has 13 MOS and 17 with its
+output inverters.
+
+**Kickback on the threshold nodes.** Charge drawn from the gates when the tail turns on
+recovers through the switch on the input side but not through the 385 kohm taps, which gave
+threshold errors of -20 to +14 mV. The pairs were cut to 0.6 um2 (lvt, w = 2, l = 0.3) and
+each threshold node carries 0.5 pF of MIM.
+
+**Offset at high common mode.** The pairs integrate less there, so latch offset leaks through;
+the latch devices were enlarged to w = 3 and 2 at l = 0.3. The offset sigma is 14.4 mV at
+0.9 V and 17.4 mV at 1.25 V (comparator_offset bench, tt, 30 samples), against 10 mV designed.
+
+**Slow aperture.** A current-limiting tail gave 135 ps from the clock edge to the effective
+sampling instant. A w = 4, l = 0.15 tail gives 65 to 79 ps at 0.9 V; a w = 8 tail reached 51 ps
+but raised the kick error to +8 to +10 mV at 1.25 V.
+
+**ngspice scripting.** In `let`, `>` and `<` are read as redirections, so the benches use `gt`
+and `lt`. A vector made in one plot vanishes after the next analysis, so loop vectors live in
+`const`. signoff's start-up file sets `ngbehavior=hsa`, which changes the mismatch draw, so
+offset figures come from signoff runs only.
+
+## Amplifiers and bias
+
+**A model bin failed at ss.** A pfet of w = 0.42, l = 20 stopped ngspice with "Pclm not
+positive" at ss; the start-up pull-up is l = 8.
+
+**Mirror off and tails in triode at ff_hot.** The first bias had a 10/2 PMOS mirror whose gate
+fell to 0.28 V, and w = 90 tails entered triode at ff_hot. The mirror is 20/1 and the tails are
+216, 144 and 96 um at l = 1, 0.28 V across them against 0.13 V of saturation voltage at ss_cold.
+
+**Gain drifting with the pair's output resistance.** At l = 0.15 the pair's gm/gds was about 8
+at ff_hot and A moved by -8 to -11%. Pair and reference are at l = 0.2.
+
+**Stage gain spread from Cs/Ct.** The amplifier's gain holds within 1.5%, but the MIM
+capacitance moves +-11.5% with its corner while the MOS capacitance on the top plate does not,
+so Cs/Ct and the stage gain spread by +2.9% and -4.3% (amplifier bench, ss_cold and ff_hot).
+A narrower pair (130 to 65 um) and two cross-coupled devices that cancel part of the Miller
+capacitance narrowed it from a wider spread.
+
+**Gain low with the real samplers.** With the real top-plate switches on the top plates,
+Cs/Ct fell and the stage gains read 1.864, 1.871 and 1.990 at tt (amplifier bench with the
+real stage levels as input network and load). The earlier bench had read the static output
+10 ns after release through NMOS stand-in switches, which hid both the Cs/Ct loss and a
+settling loss of 0.6% at tt and 1.9% at ss_cold. The degeneration resistors were retuned
+(l = 6.47, 10.03, 14.1), and the windowed gains are 1.925 to 1.929 at tt. One step lengthened
+the stage-3 resistor when its gain needed to rise, and it fell to 1.892 before the step was
+reversed.
+
+**Stage gain spread over corners (open).** The windowed gains span 1.822 to 1.965 from
+ff_hot to ss_cold (amplifier bench), about 7%, against the plan's +-1.5%. From tt to ff_hot
+A drops 2.2% and Cs/Ct 2.5%, because the MIM capacitors reach their low corner while the MOS
+and junction capacitance on the top plates does not.
+
+**Bench switches distorting the result.** lvt NMOS top-plate switches with the body at vss had
+negative overdrive at VTOP at ss_cold, about 5 kohm, and left a 1 to 2 ns settling tail. The
+amplifier bench's own switches now have their body at VTOP.
+
 ## Logic
 
 **Unknown outputs in the first reset test.** The first run counted five unknown samples. One
