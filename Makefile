@@ -12,9 +12,9 @@ deps:
 
 rtl: build/adc_cosim.vvp
 
-build/adc_cosim.vvp: benches/adc_cosim.sv rtl/adc_logic.sv
+build/adc_cosim.vvp: benches/adc_cosim.sv rtl/adc_logic.sv rtl/slope_rom.svh
 	@mkdir -p build
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -I rtl -o $@ benches/adc_cosim.sv rtl/adc_logic.sv
 
 # the converter at the typical corner, and its plot of DOUT against ideal codes
 converter: deps rtl

@@ -42,10 +42,7 @@ module adc_logic (
         logic        [14:0] slope_outer; // 1 + L(a' - b')
     } cal_t;
 
-    // (1 - x)/x + 1 = 1/x for x = (i + 128)/256, in units of 1/4096
-    function automatic logic [14:0] slope_lut(input logic [7:0] index);
-        return 15'((GONE * 256 + (index + 128) / 2) / (index + 128));
-    endfunction
+    `include "slope_rom.svh"
 
     function automatic logic signed [1:0] digit(input logic up, input logic down);
         return (up && !down) ? 2'sd1 : (down && !up) ? -2'sd1 : 2'sd0;
