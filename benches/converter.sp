@@ -67,7 +67,7 @@ adrive [d_s1_a d_s1_b d_s1_c d_s1_hold d_s2_a d_s2_b d_s2_c d_s2_hold] [s1_a s1_
 .control
 set num_threads=1
 save inp inn xcore.ph1e i(vsup) i(vrp) i(vrn) i(vtp) i(vc0) i(vc1) i(vc2) ibias
-tran 10p 657n
+tran 25p 657n
 meas tran i_vdd avg i(vsup) from=81n to=641n
 meas tran i_vrefp avg i(vrp) from=81n to=641n
 meas tran i_vrefn avg i(vrn) from=81n to=641n

@@ -137,3 +137,24 @@ comparator inputs through the pipeline for four cycles after reset, while VALID 
 The bench now asserts reset with an edge at 1 ns and drives known inputs from the moment reset
 is released, as the core's comparators do once the clock runs. DOUT is not masked while VALID
 is low.
+
+## Switch overdrive at ss, 1.7 V, -20 C
+
+Each switch was checked against the plan's rule of 0.15 V of overdrive with its body effect,
+from one short operating-point run at ss_cold per block (sampler, amplifier and comparator
+benches' scratch runs) or by hand where noted.
+
+| Switch | Level passed | Overdrive |
+|---|---|---|
+| stage-1 bootstrapped input | 0.65 to 1.15 V | 0.59 V, least at 1.15 V |
+| top plate, pfet_01v8_lvt | 1.0 V | 0.32 V |
+| stage-1 short, nfet_01v8_lvt side | 0.3 to 0.55 V | 0.41 V or more |
+| stage-1 short, pfet_01v8_lvt side | 0.9 to 1.6 V | 0.20 to 1.03 V |
+| stage-1 short, both sides | 0.75 to 0.85 V | 0.14 V, under the rule; the short settles at 0.9 V, where it has 0.20 V |
+| steering, nfet_01v8 | 0.55, 0.425, 0.30 V | 0.28, 0.42, 0.57 V |
+| stage 2 to 6 input, CMOS lvt | 0.85 V | 0.144 V, under the rule; at ss_cold the amplifier output spans about 0.9 to 1.4 V |
+| stage 2 to 6 input, CMOS lvt | 0.9 to 1.65 V | 0.20 to 1.09 V |
+| stage 2 to 6 short | 1.15 V normal, 0.3 to 0.55 V steered | 0.49 V, 0.41 V or more |
+| amplifier output short, pfet_01v8 | 1.23 V | 0.19 V |
+| DAC drivers, full-swing gates (by hand) | 0.4 and 1.4 V | about 0.5 V |
+| comparator tail and reset | 0 V and VDD | 0.92 V and 0.81 V |
