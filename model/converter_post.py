@@ -1,13 +1,12 @@
 """Figures of the converter bench, from the files its run left in $SIGNOFF_DIR."""
 
-import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import measure, netlist
+from .runs import read_log, read_trace, read_waves, report, run_folder
 
 # Bench timing, as set in benches/converter.sp
 PERIOD = 8e-9
@@ -15,42 +14,6 @@ EDGE_0 = 17.05e-9          # rising clock edge that starts cycle 0, the first bl
 LATENCY = 6                # a word leaves the logic six rising edges after its sample's cycle starts
 FIRST_JUDGED = 24
 B0 = {1: 256, 2: 128}      # nominal inner half-spans in eighths of an LSB
-
-
-def read_log(path):
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
-        if match:
-            try:
-                values[match[1].lower()] = float(match[2])
-            except ValueError:
-                pass
-    return values
-
-
-def read_trace(path):
-    words, cals = [], []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        fields = line.split()
-        if fields and fields[0] == "word" and len(fields) == 5:
-            words.append([float(fields[1])] + [int(field) for field in fields[2:]])
-        elif fields and fields[0] == "cal" and len(fields) == 6:
-            cals.append([float(fields[1])] + [int(field) for field in fields[2:]])
-        else:
-            raise ValueError(f"{path}:{number}: unreadable line {line!r}")
-    if not words:
-        raise ValueError(f"{path} holds no output word")
-    return np.array(words), np.array(cals).reshape(-1, 5)
-
-
-def read_waves(path):
-    rows = Path(path).read_text().splitlines()
-    names = rows[0].split()
-    data = np.loadtxt(rows[1:])
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise ValueError(f"{path}: {len(names)} names against {data.shape} values")
-    return {name.lower(): data[:, column] for column, name in enumerate(names)}
 
 
 def main(folder):
@@ -100,20 +63,19 @@ def main(folder):
     np.savetxt(folder / "converter_codes.csv", table, fmt=["%d", "%.6f", "%d", "%d"], delimiter=",",
                header="sample,vin_diff_v,ideal,dout", comments="")
 
-    print(f"code_error_lsb = {error:g}")
-    print(f"aperture_delay_ps = {delay * 1e12:.0f}")
-    print(f"power_mw = {power:.4f}")
-    print(f"mos_count = {mos}")
-    print(f"judged_words = {len(codes)}")
-    print(f"calibration_loaded = {loaded}")
-    print(f"cal_fault = {int(words[-1, 3])}")
-    print(f"stage_gain1 = {2 * final[4] / B0[1]:.4f}")
-    print(f"stage_gain2 = {2 * final[2] / B0[2]:.4f}")
+    report({
+        "code_error_lsb": f"{error:g}",
+        "aperture_delay_ps": f"{delay * 1e12:.0f}",
+        "power_mw": f"{power:.4f}",
+        "mos_count": mos,
+        "judged_words": len(codes),
+        "calibration_loaded": loaded,
+        "cal_fault": int(words[-1, 3]),
+        "stage_gain1": f"{2 * final[4] / B0[1]:.4f}",
+        "stage_gain2": f"{2 * final[2] / B0[2]:.4f}",
+    })
     return 0
 
 
 if __name__ == "__main__":
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-    if not folder:
-        sys.exit("converter_post: set SIGNOFF_DIR or give the run folder")
-    sys.exit(main(folder))
+    sys.exit(main(run_folder("converter_post")))

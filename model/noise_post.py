@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .converter_post import read_log
+from .runs import read_log, report, run_folder
 
 BOLTZMANN = 1.380649e-23
 CS = {1: 0.48e-12, 2: 0.32e-12, 3: 0.16e-12}     # sampling capacitor a side
@@ -33,14 +33,11 @@ def main(folder, temperature_c):
         terms[f"amplifier{stage}"] = 1e6 * amplifier / ahead
         ahead *= gain
     noise = measure.noise_uv(terms)
-    for name, value in terms.items():
-        print(f"{name}_uv = {value:.1f}")
-    print(f"noise_uv = {noise:.1f}")
+    report({f"{name}_uv": f"{value:.1f}" for name, value in terms.items()} | {"noise_uv": f"{noise:.1f}"})
     return 0
 
 
 if __name__ == "__main__":
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-    if not folder or "SIGNOFF_TEMP" not in os.environ:
-        sys.exit("noise_post: needs SIGNOFF_DIR and SIGNOFF_TEMP")
-    sys.exit(main(folder, float(os.environ["SIGNOFF_TEMP"])))
+    if "SIGNOFF_TEMP" not in os.environ:
+        sys.exit("noise_post: needs SIGNOFF_TEMP, the corner's temperature")
+    sys.exit(main(run_folder("noise_post"), float(os.environ["SIGNOFF_TEMP"])))

@@ -1,13 +1,12 @@
 """Figures of the residue bench: stage 1 against the calibration's own two-segment fit."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import measure
-from .converter_post import read_log, read_waves
+from .runs import read_log, read_waves, report, run_folder
 
 PERIOD = 8e-9
 EDGE_0 = 17.05e-9
@@ -46,18 +45,17 @@ def main(folder):
     residues = np.array([out[c] for c in LEVEL_CYCLES])
     error = measure.two_segment_fit_error(levels, digits, residues, point_a, point_b, point_c)
 
-    print(f"fit_error_lsb = {error:.4f}")
-    print(f"point_a_v = {point_a:.5f}")
-    print(f"point_b_v = {point_b:.5f}")
-    print(f"point_c_v = {point_c:.5f}")
-    print(f"stage_gain = {(point_b - point_c) / 0.25:.4f}")
-    print(f"codes_up = {int(np.sum(digits == 1))}")
-    print(f"codes_down = {int(np.sum(digits == -1))}")
+    report({
+        "fit_error_lsb": f"{error:.4f}",
+        "point_a_v": f"{point_a:.5f}",
+        "point_b_v": f"{point_b:.5f}",
+        "point_c_v": f"{point_c:.5f}",
+        "stage_gain": f"{(point_b - point_c) / 0.25:.4f}",
+        "codes_up": int(np.sum(digits == 1)),
+        "codes_down": int(np.sum(digits == -1)),
+    })
     return 0
 
 
 if __name__ == "__main__":
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-    if not folder:
-        sys.exit("residue_post: set SIGNOFF_DIR or give the run folder")
-    sys.exit(main(folder))
+    sys.exit(main(run_folder("residue_post")))

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model import measure, netlist
-from model.converter_post import read_trace
+from model.runs import read_trace
 
 LSB = measure.LSB
 
