@@ -25,7 +25,38 @@ interrupted.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI run of 2026-12-20 (`make test` in a clean clone: `signoff run
+signoff/incaline.toml` at tt = 1.8 V 27 C, ss_cold = ss 1.7 V -20 C and ff_hot = ff 1.9 V 85 C).
+Every transistor figure is from the schematic netlists; the model rows wait for the model.
+
+| Row | Limit | Typical (tt) | Worst corner, figure | Status | Source |
+|---|---|---|---|---|---|
+| convert_tt, code error from cycle 24 | at most 3 LSB | 1 LSB | tt only | met | schematic, converter bench |
+| convert, code error from cycle 24 | at most 3 LSB | 1 LSB | 1 LSB at every corner | met | schematic, converter bench |
+| power, with clock drivers | at most 20 mW | 12.77 mW | tt only (9.17 at ss_cold, 18.28 at ff_hot, not judged) | met | schematic, converter bench |
+| residue_fit, stage 1 against its two-segment fit | at most 0.75 LSB | ss_cold only | ss_cold, 0.669 LSB | met | schematic, residue bench |
+| comparator_decision at 5 mV | at most 1.5 ns | 0.449 ns | ss_cold, 0.772 ns | met | schematic, comparator bench |
+| comparator_offset, sigma of 30 samples | at most 30 mV | 14.4 mV | tt only | met | schematic, comparator_offset bench |
+| bias_startup, tail after a ramp over its forced value | 0.95 to 1.05 | 1.00 | 1.00 at every corner | met | schematic, startup bench |
+| sndr, calibrated | at least 43 dB | | | not built | model |
+| sndr_stretch | at least 46 dB | | | not built, stretch | model |
+| agreement, model against transistors | at most 0.75 LSB rms | | | not built | model and schematic |
+| noise, input-referred, estimate from .noise and sampled kT/C | at most 250 uV | 460 uV | ff_hot, 549 uV | missed, stretch | schematic, noise bench |
+| logic_bench | 0 failures | | | not built | logic |
+| logic_reset, unknown outputs | 0 | 0 | no corner | met | logic, Icarus |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | | | not built | flow |
+| amp_offset (the project's own), stage-1 amplifier, three sigma | at most 8 mV | 9.64 mV | tt only | missed, open | schematic, amplifier_offset bench |
+
+The sign-off verdict of that run is SIGNOFF OPEN: every failing item is on the open list.
+The converter bench also prints what the calibration saw: stage gains of 1.94 and 1.94 at tt,
+1.97 and 1.94 at ss_cold, 1.90 and 1.88 at ff_hot (b' over its nominal, times 2), no
+calibration fault, and 575 MOS in the netlist it ran, against the specification's "near 300".
+Its codes are judged against the ideal quantisation of the input at the sampling instant,
+which the bench places by fitting one constant aperture delay to the run (230 ps ahead of the
+fall of ph1e at tt, 297 ps at ss_cold, 176 ps at ff_hot): the top-plate switch opens ahead of
+the clock's midpoint and the bottom plate lags the pin.
+
+![DOUT against ideal quantisation, tt](doc/converter_tt.png)
 
 Every figure above comes from the schematic netlists (hand-written SPICE with junction areas
 and estimated wire loads), simulated by the sign-off run named in the table; nothing is
@@ -76,4 +107,8 @@ and Python 3.11 with the packages in `requirements.txt`. `.ci/run` installs the 
 | tests | pytest tests, cases and the planted faults |
 | doc | design review, design notes, plots |
 
-CI_TIMES
+## Run times
+
+The CI run of 2026-12-20 took about 13 minutes on 8 cores, of which the sign-off's spec check
+took 700 s. Each converter run (80 cycles with the logic in d_cosim, one ngspice thread) took
+700 s at tt, 687 s at ss_cold and 699 s at ff_hot, side by side.
