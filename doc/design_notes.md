@@ -120,7 +120,7 @@ the stage-3 resistor when its gain needed to rise, and it fell to 1.892 before t
 reversed.
 
 **Stage gain spread over corners (open).** The windowed gains span 1.822 to 1.965 from
-ff_hot to ss_cold (amplifier bench), about 7%, against the plan's +-1.5%. From tt to ff_hot
+ff_hot to ss_cold (amplifier bench), about 7%, against +-1.5% in the Incaline architecture (section Stage). From tt to ff_hot
 A drops 2.2% and Cs/Ct 2.5%, because the MIM capacitors reach their low corner while the MOS
 and junction capacitance on the top plates does not.
 
@@ -140,7 +140,7 @@ is low.
 
 ## Switch overdrive at ss, 1.7 V, -20 C
 
-Each switch was checked against the plan's rule of 0.15 V of overdrive with its body effect,
+Each switch was checked against the rule of 0.15 V of overdrive with its body effect (Incaline architecture, section Switches),
 from one short operating-point run at ss_cold per block (sampler, amplifier and comparator
 benches' scratch runs) or by hand where noted.
 
