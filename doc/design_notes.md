@@ -30,7 +30,11 @@ so the gains it sees are high by that share.
 still low, about 100 ps before ph1e crosses mid-supply, and the bottom plate lags the pin by
 35 to 43 ps. A code therefore stands for the input 111 to 195 ps before the ph1e midpoint
 (sampler bench, s1_sine_delay_ps at ff_hot and ss_cold). The converter bench fits this one
-constant delay and prints it as aperture_delay_ps.
+constant delay for each run and prints it as aperture_delay_ps (230, 297 and 176 ps at tt,
+ss_cold and ff_hot in the CI run of 2026-12-20). Judged at the ph1e midpoint itself, the same
+runs read 11, 14 and 9 LSB, and with one fixed 200 ps for every corner 2, 5 and 2 LSB: the
+delay moves by about 120 ps over corners, which a system that needs an absolute sampling
+instant must allow for.
 
 **ngspice scripting.** `vecmin(a, b)` is not element-wise, and a `meas` on its result ended
 ngspice with a segmentation fault; the bench uses (a + b)/2 - |a - b|/2. Two devices named
