@@ -55,7 +55,7 @@ Its codes are judged against the ideal quantisation of the input at the sampling
 which the bench places by fitting one constant aperture delay to the run (230 ps ahead of the
 fall of ph1e at tt, 297 ps at ss_cold, 176 ps at ff_hot): the top-plate switch opens ahead of
 the clock's midpoint and the bottom plate lags the pin. Judged at the ph1e midpoint itself,
-the same runs read 11, 14 and 9 LSB (doc/design_notes.md, Samplers).
+the same runs read 11, 14 and 9 LSB (Design notes, section Samplers).
 
 ![DOUT against ideal quantisation, tt](doc/converter_tt.png)
 
