@@ -110,6 +110,7 @@ and Python 3.11 with the packages in `requirements.txt`. `.ci/run` installs the 
 
 ## Run times
 
-The CI run of 2026-12-20 took 602 s on 8 cores, of which the sign-off's spec check took
-583 s. Each converter run (80 cycles with the logic in d_cosim, one ngspice thread) took
-580 s at tt, 571 s at ss_cold and 583 s at ff_hot, side by side.
+The CI run of 2026-12-20 that made the figures above took 650 s on 8 cores, of which the
+sign-off's spec check took 633 s. Each converter run (80 cycles with the logic in d_cosim, one
+ngspice thread) took 632 s at tt, 617 s at ss_cold and 614 s at ff_hot, side by side. An earlier
+run of the same circuits gave the same figures in 602 s.
