@@ -20,26 +20,8 @@ vin sn 0 sin(0.9 {-ain} {fsig} 0 0 {start_phase})
 rip sp inp 25
 rin sn inn 25
 
-* references and levels, 10 ohm with 100 pF decoupling
-vrp vrp_s 0 1.4
-rrp vrp_s vrefp 10
-crp vrefp 0 100p
-vrn vrn_s 0 0.4
-rrn vrn_s vrefn 10
-crn vrefn 0 100p
-vtp vtp_s 0 1.0
-rtp vtp_s vtop 10
-ctp vtop 0 100p
-vc0 vc0_s 0 0.300
-rc0 vc0_s vcal0 10
-cc0 vcal0 0 100p
-vc1 vc1_s 0 0.425
-rc1 vc1_s vcal1 10
-cc1 vcal1 0 100p
-vc2 vc2_s 0 0.550
-rc2 vc2_s vcal2 10
-cc2 vcal2 0 100p
-iib 0 ibias 20u
+* references, calibration levels and bias current
+.include levels.sp
 
 * clock and logic inputs, 50 ohm with 100 ps edges
 vck cks 0 pulse(0 {vdd} 1n 100p 100p 3.9n {tclk})
@@ -66,7 +48,7 @@ adrive [d_s1_a d_s1_b d_s1_c d_s1_hold d_s2_a d_s2_b d_s2_c d_s2_hold] [s1_a s1_
 .csparam vsupply = {vdd}
 .control
 set num_threads=1
-save inp inn xcore.ph1e i(vsup) i(vrp) i(vrn) i(vtp) i(vc0) i(vc1) i(vc2) ibias
+save inp inn xcore.ph1e i(vsup) i(vrp) i(vrn) i(vtp) i(vc0) i(vc1) i(vc2) ibias vrp_s vrn_s vtp_s vc0_s vc1_s vc2_s
 tran 25p 657n
 meas tran i_vdd avg i(vsup) from=81n to=641n
 meas tran i_vrefp avg i(vrp) from=81n to=641n
@@ -76,6 +58,12 @@ meas tran i_vcal0 avg i(vc0) from=81n to=641n
 meas tran i_vcal1 avg i(vc1) from=81n to=641n
 meas tran i_vcal2 avg i(vc2) from=81n to=641n
 meas tran v_ibias avg v(ibias) from=81n to=641n
+meas tran v_vrefp avg v(vrp_s) from=81n to=641n
+meas tran v_vrefn avg v(vrn_s) from=81n to=641n
+meas tran v_vtop avg v(vtp_s) from=81n to=641n
+meas tran v_vcal0 avg v(vc0_s) from=81n to=641n
+meas tran v_vcal1 avg v(vc1_s) from=81n to=641n
+meas tran v_vcal2 avg v(vc2_s) from=81n to=641n
 linearize inp inn xcore.ph1e
 set wr_singlescale
 set wr_vecnames

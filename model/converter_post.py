@@ -45,10 +45,10 @@ def main(folder):
     ideal = measure.ideal_codes(held)
     error = measure.code_error_lsb(codes, ideal)
 
-    # power from the supply and every bench level
+    # power from the supply and every bench level, each at the voltage the run measured
     sources = {"vdd": (supply, log["i_vdd"])}
-    for name, volts in (("vrefp", 1.4), ("vrefn", 0.4), ("vtop", 1.0), ("vcal0", 0.3), ("vcal1", 0.425), ("vcal2", 0.55)):
-        sources[name] = (volts, log[f"i_{name}"])
+    for name in ("vrefp", "vrefn", "vtop", "vcal0", "vcal1", "vcal2"):
+        sources[name] = (log[f"v_{name}"], log[f"i_{name}"])
     sources["ibias"] = (log["v_ibias"], -20e-6)
     power = measure.average_power_mw(sources)
 
