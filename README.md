@@ -110,7 +110,7 @@ and Python 3.11 with the packages in `requirements.txt`. `.ci/run` installs the 
 
 ## Run times
 
-The CI run of 2026-12-20 that made the figures above took 650 s on 8 cores, of which the
-sign-off's spec check took 633 s. Each converter run (80 cycles with the logic in d_cosim, one
-ngspice thread) took 632 s at tt, 617 s at ss_cold and 614 s at ff_hot, side by side. An earlier
-run of the same circuits gave the same figures in 602 s.
+The CI run of 2026-12-20 that made the figures above took 683 s on 8 cores, of which the
+sign-off's spec check took 662 s. Each converter run (80 cycles with the logic in d_cosim, one
+ngspice thread) took 661 s at tt, 650 s at ss_cold and 657 s at ff_hot, side by side. Two
+earlier runs of the same circuits gave the same figures in 602 s and 650 s.
