@@ -3,9 +3,12 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl converter plot test pytest signoff pending clean
+.PHONY: all deps rtl layout converter plot test pytest signoff pending clean
 
-all: rtl
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+all: rtl layout
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -16,18 +19,26 @@ build/adc_cosim.vvp: benches/adc_cosim.sv rtl/adc_logic.sv rtl/slope_rom.svh
 	@mkdir -p build
 	iverilog -g2012 -I rtl -o $@ benches/adc_cosim.sv rtl/adc_logic.sv
 
+# stage-1 leaves, drawn by their Magic scripts from the kit's device generators
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "$@ was not written"; exit 1; }
+
 # the converter at the typical corner, and its plot of DOUT against ideal codes
 converter: deps rtl
 	signoff sim signoff/incaline.toml converter --corner tt
 	$(PYTHON) -m model.plot_codes build/signoff/incaline.sim.converter/spec/converter/tt doc/converter_tt.png
 
 # every test and the sign-off; only a last line of SIGNOFF PASS is signed off
-test: deps rtl pytest signoff pending
+test: deps rtl layout pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
 	  code=$${PIPESTATUS[0]}; last=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
