@@ -13,7 +13,8 @@ PERIOD = 8e-9
 EDGE_0 = 17.05e-9          # rising clock edge that starts cycle 0, the first blanking cycle
 LATENCY = 6                # a word leaves the logic six rising edges after its sample's cycle starts
 FIRST_JUDGED = 24
-B0 = {1: 256, 2: 128}      # nominal inner half-spans in eighths of an LSB
+B0 = {1: 256, 2: 128}      # ideal inner half-spans at a gain of 2, in eighths of an LSB
+RESET_INNER = {1: 247, 2: 124}   # the logic's reset values, at the nominal gain of 1.93
 
 
 def main(folder):
@@ -57,7 +58,7 @@ def main(folder):
     if cals.size == 0:
         raise ValueError("the trace holds no calibration parameters")
     final = cals[-1]
-    loaded = int(final[2] != B0[2] or final[4] != B0[1] or final[1] != 0 or final[3] != 0)
+    loaded = int(final[2] != RESET_INNER[2] or final[4] != RESET_INNER[1] or final[1] != 0 or final[3] != 0)
 
     table = np.column_stack([samples, held, ideal, codes])
     np.savetxt(folder / "converter_codes.csv", table, fmt=["%d", "%.6f", "%d", "%d"], delimiter=",",

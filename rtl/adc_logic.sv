@@ -30,6 +30,14 @@ module adc_logic (
     localparam int GSHIFT = 12;
     localparam int LATENCY_FILL = 7;
 
+    // back-end weights in eighths of an LSB, 128 / 1.93^k rounded
+    localparam int W3 = 128;
+    localparam int W4 = 66;
+    localparam int W5 = 34;
+    localparam int W6 = 18;
+    localparam int WF = 9;
+    localparam int FLASH_MID = 14;       // 1.5 WF, the flash's mid-scale
+
     typedef enum logic [2:0] {
         PIXEL = 3'd0, S2A = 3'd1, S2B = 3'd2, S2C = 3'd3,
         S1A = 3'd4, S1B = 3'd5, S1C = 3'd6, DISCARD = 3'd7
@@ -64,8 +72,11 @@ module adc_logic (
         return 16'(2 * b0 * d) + (y[16] ? -$signed(16'(v)) : $signed(16'(v)));
     endfunction
 
+    // Reset values: offset 0 and both segments at the nominal stage gain of 1.93
     function automatic cal_t nominal(input int b0);
-        return {16'sd0, 16'(b0), 15'(GONE), 15'(GONE)};
+        logic [14:0] slope;
+        slope = 15'((GONE * 200 + 96) / 193);
+        return {16'sd0, 16'((b0 * 193 + 100) / 200), slope, slope};
     endfunction
 
     // Capture
@@ -118,10 +129,14 @@ module adc_logic (
     assign d5 = digit(d5_pipe[1][1], d5_pipe[1][0]);
     assign d6 = digit(d6_q[1], d6_q[0]);
 
-    // Radix-2 estimate of stage 2's output from stages 3..6 and the flash
+    // Estimate of stage 2's output from stages 3..6 and the flash
+    // Each later digit is weighted by 1/1.93, the nominal stage gain, rather than
+    // by 1/2. The gains of stages 3 to 6 are not calibrated, and radix-2 weights
+    // would leave their whole gain error in the code.
     logic signed [15:0] back_s2;
-    assign back_s2 = 16'sd128 * d3 + 16'sd64 * d4 + 16'sd32 * d5 + 16'sd16 * d6
-                   + 16'sd8 * $signed({14'd0, 2'(flash_q[0]) + 2'(flash_q[1]) + 2'(flash_q[2])}) - 16'sd12;
+    assign back_s2 = 16'(W3) * d3 + 16'(W4) * d4 + 16'(W5) * d5 + 16'(W6) * d6
+                   + 16'(WF) * $signed({14'd0, 2'(flash_q[0]) + 2'(flash_q[1]) + 2'(flash_q[2])})
+                   - 16'(FLASH_MID);
 
     // Calibration sequence controller
     logic       blank_q, busy;
