@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl layout converter plot test pytest signoff pending clean
+.PHONY: all deps rtl layout converter crossings mismatch plot test pytest signoff pending clean
 
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -31,6 +31,23 @@ build/layout/%.gds: layout/%.tcl
 converter: deps rtl
 	signoff sim signoff/incaline.toml converter --corner tt
 	$(PYTHON) -m model.plot_codes build/signoff/incaline.sim.converter/spec/converter/tt doc/converter_tt.png
+
+# each block's shortest bench at the crossings of the specification's ranges (outside CI)
+CROSSINGS := ss_hot_low ff_hot_low ff_cold_high ss_passive_low ff_passive_high
+CROSSING_BENCHES := comparator startup amplifier sampler clockgen residue flash_check
+
+crossings: deps rtl
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner \
+	    > build/crossings/$$corner.log 2>&1 & \
+	done; wait
+	@cat $(foreach corner,$(CROSSINGS),build/crossings/$(corner).log)
+
+# the whole converter at tt with eight fixed-seed mismatch samples (outside CI)
+mismatch: deps rtl
+	signoff sim benches/mismatch.toml converter --corner tt -j 8 --out build/mismatch 2>&1 | tee build/mismatch.log
+	$(PYTHON) -m model.mismatch_table build/mismatch | tee build/mismatch_table.md
 
 # every test and the sign-off; only a last line of SIGNOFF PASS is signed off
 test: deps rtl layout pytest signoff pending

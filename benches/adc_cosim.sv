@@ -37,4 +37,16 @@ module adc_cosim (
         $fflush(trace);
     end
 
+    // measured point sets a, b, c as each is judged: stage 2's back-end words, then
+    // stage 1's points through the new stage-2 set (load states SLOPE2 and SLOPE1)
+    always @(posedge clk) begin
+        if (logic_i.load == 3'd2)
+            $fwrite(trace, "points 2 %0.4f %0d %0d %0d\n", $realtime,
+                    $signed(logic_i.mea2[0]), $signed(logic_i.mea2[1]), $signed(logic_i.mea2[2]));
+        if (logic_i.load == 3'd5)
+            $fwrite(trace, "points 1 %0.4f %0d %0d %0d\n", $realtime,
+                    $signed(logic_i.point[0]), $signed(logic_i.point[1]), $signed(logic_i.point[2]));
+        $fflush(trace);
+    end
+
 endmodule

@@ -21,7 +21,7 @@ def main(folder):
     folder = Path(folder)
     log = read_log(folder / "run.log")
     supply = log["supply"]
-    words, cals = read_trace(folder / "codes.txt")
+    words, cals, points = read_trace(folder / "codes.txt")
     waves = read_waves(folder / "waves.txt")
     time = waves["time"]
     vdiff = waves["v(inp)"] - waves["v(inn)"]
@@ -60,6 +60,14 @@ def main(folder):
     final = cals[-1]
     loaded = int(final[2] != RESET_INNER[2] or final[4] != RESET_INNER[1] or final[1] != 0 or final[3] != 0)
 
+    # point a of each stage as the back end saw it, in eighths of an output LSB
+    point_a = {}
+    for stage in (1, 2):
+        sets = points[points[:, 0] == stage]
+        if sets.size == 0:
+            raise ValueError(f"the trace holds no point set of stage {stage}")
+        point_a[stage] = int(sets[-1, 2])
+
     table = np.column_stack([samples, held, ideal, codes])
     np.savetxt(folder / "converter_codes.csv", table, fmt=["%d", "%.6f", "%d", "%d"], delimiter=",",
                header="sample,vin_diff_v,ideal,dout", comments="")
@@ -74,6 +82,8 @@ def main(folder):
         "cal_fault": int(words[-1, 3]),
         "stage_gain1": f"{2 * final[4] / B0[1]:.4f}",
         "stage_gain2": f"{2 * final[2] / B0[2]:.4f}",
+        "point_a1": point_a[1],
+        "point_a2": point_a[2],
     })
     return 0
 

@@ -121,6 +121,17 @@ def test_trace_refuses_garbled_line(tmp_path):
         read_trace(trace)
 
 
+def test_trace_reads_point_sets(tmp_path):
+    trace = tmp_path / "codes.txt"
+    trace.write_text("word 12.0 128 1 0\npoints 2 40.0 250 123 -124\npoints 1 56.0 -3 7 -5\n")
+    words, cals, points = read_trace(trace)
+    assert words.shape == (1, 4) and cals.shape == (0, 5)
+    assert points.tolist() == [[2, 40.0, 250, 123, -124], [1, 56.0, -3, 7, -5]]
+    trace.write_text("word 12.0 128 1 0\npoints 3 40.0 250 123 -124\n")
+    with pytest.raises(ValueError):
+        read_trace(trace)
+
+
 def test_aperture_delay_recovers_known_delay():
     time = np.linspace(0, 600e-9, 60001)
     volts = 0.445 * np.sin(2 * np.pi * 60.546875e6 * time + 0.5)
@@ -131,3 +142,23 @@ def test_aperture_delay_recovers_known_delay():
     # a delay of the other sign is outside the search and ends at its edge, not at -137 ps
     codes = measure.ideal_codes(np.interp(instants + 137e-12, time, volts))
     assert measure.aperture_delay(time, volts, instants, codes) < 15e-12
+
+
+def test_mismatch_table_reads_samples_in_order(tmp_path):
+    from model import mismatch_table
+    for number, error in ((2, 1.0), (10, 2.0), (1, 0.0)):
+        folder = tmp_path / "spec" / "converter" / f"tt_sample_{number}"
+        folder.mkdir(parents=True)
+        figures = {name: 0 for name in mismatch_table.COLUMNS}
+        figures["code_error_lsb"] = error
+        (folder / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+    rows = mismatch_table.table(tmp_path).splitlines()[2:]
+    assert [row.split("|")[1].strip() for row in rows] == ["1", "2", "10"]
+    assert [row.split("|")[2].strip() for row in rows] == ["0", "1", "2"]
+
+
+def test_mismatch_table_refuses_unfinished_sample(tmp_path):
+    from model import mismatch_table
+    (tmp_path / "spec" / "converter" / "tt_sample_1").mkdir(parents=True)
+    with pytest.raises(ValueError):
+        mismatch_table.table(tmp_path)
