@@ -37,6 +37,14 @@ module adc_cosim (
         $fflush(trace);
     end
 
+    // aligned digits of stages 1..6, the flash count and the sample's tag, every cycle
+    always @(posedge clk) begin
+        $fwrite(trace, "digits %0.4f %0d %0d %0d %0d %0d %0d %0d %0d\n", $realtime,
+                logic_i.d1, logic_i.d2, logic_i.d3, logic_i.d4, logic_i.d5, logic_i.d6,
+                2'(logic_i.flash_q[0]) + 2'(logic_i.flash_q[1]) + 2'(logic_i.flash_q[2]), logic_i.tag_now);
+        $fflush(trace);
+    end
+
     // measured point sets a, b, c as each is judged: stage 2's back-end words, then
     // stage 1's points through the new stage-2 set (load states SLOPE2 and SLOPE1)
     always @(posedge clk) begin

@@ -21,7 +21,7 @@ def main(folder):
     folder = Path(folder)
     log = read_log(folder / "run.log")
     supply = log["supply"]
-    words, cals, points = read_trace(folder / "codes.txt")
+    words, cals, points, _ = read_trace(folder / "codes.txt")
     waves = read_waves(folder / "waves.txt")
     time = waves["time"]
     vdiff = waves["v(inp)"] - waves["v(inn)"]

@@ -35,8 +35,8 @@ def read_log(path):
 
 
 def read_trace(path):
-    """Output words, correction parameters and measured point sets from the logic's trace."""
-    words, cals, points = [], [], []
+    """Output words, correction parameters, measured point sets and aligned digits from the logic's trace."""
+    words, cals, points, digits = [], [], [], []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         fields = line.split()
         if fields and fields[0] == "word" and len(fields) == 5:
@@ -45,11 +45,14 @@ def read_trace(path):
             cals.append([float(fields[1])] + [int(field) for field in fields[2:]])
         elif fields and fields[0] == "points" and len(fields) == 6 and fields[1] in ("1", "2"):
             points.append([int(fields[1]), float(fields[2])] + [int(field) for field in fields[3:]])
+        elif fields and fields[0] == "digits" and len(fields) == 10:
+            digits.append([float(fields[1])] + [int(field) for field in fields[2:]])
         else:
             raise ValueError(f"{path}:{number}: unreadable line {line!r}")
     if not words:
         raise ValueError(f"{path} holds no output word")
-    return np.array(words), np.array(cals).reshape(-1, 5), np.array(points).reshape(-1, 5)
+    return (np.array(words), np.array(cals).reshape(-1, 5), np.array(points).reshape(-1, 5),
+            np.array(digits).reshape(-1, 9))
 
 
 def read_waves(path):

@@ -123,10 +123,12 @@ def test_trace_refuses_garbled_line(tmp_path):
 
 def test_trace_reads_point_sets(tmp_path):
     trace = tmp_path / "codes.txt"
-    trace.write_text("word 12.0 128 1 0\npoints 2 40.0 250 123 -124\npoints 1 56.0 -3 7 -5\n")
-    words, cals, points = read_trace(trace)
+    trace.write_text("word 12.0 128 1 0\npoints 2 40.0 250 123 -124\npoints 1 56.0 -3 7 -5\n"
+                     "digits 64.0 1 0 -1 0 1 1 2 0\n")
+    words, cals, points, digits = read_trace(trace)
     assert words.shape == (1, 4) and cals.shape == (0, 5)
     assert points.tolist() == [[2, 40.0, 250, 123, -124], [1, 56.0, -3, 7, -5]]
+    assert digits.tolist() == [[64.0, 1, 0, -1, 0, 1, 1, 2, 0]]
     trace.write_text("word 12.0 128 1 0\npoints 3 40.0 250 123 -124\n")
     with pytest.raises(ValueError):
         read_trace(trace)
