@@ -38,7 +38,7 @@ module adc_cosim (
     end
 
     // aligned digits of stages 1..6, the flash count and the sample's tag, every cycle
-    always @(posedge clk) begin
+    always @(posedge clk) if (rst_n) begin
         $fwrite(trace, "digits %0.4f %0d %0d %0d %0d %0d %0d %0d %0d\n", $realtime,
                 logic_i.d1, logic_i.d2, logic_i.d3, logic_i.d4, logic_i.d5, logic_i.d6,
                 2'(logic_i.flash_q[0]) + 2'(logic_i.flash_q[1]) + 2'(logic_i.flash_q[2]), logic_i.tag_now);
