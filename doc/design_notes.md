@@ -50,6 +50,19 @@ bench, fit error 23.6 LSB at ss_cold, 0.58 LSB at tt). Each comparator output no
 a full-swing inverter whose output gates the rising half, so every DAC device sees at least
 1.3 V of drive.
 
+**Complement inverters taken from the latch nodes (tried, not kept).** The rising half of a
+decision could take its gate straight from the comparator's falling latch node, which would
+save the two complement inverters of each capdac (24 MOS in the converter). The latch node
+then carries the rising-half driver beside the digit inverter, so the comparator's other node
+needs an equal load. A dummy inverter of the same gate area with its output open gave an
+input offset of -18 mV at 0.9 V and -39 mV at 1.25 V common mode (comparator_offset bench at
+tt, no mismatch), because its unloaded output swings early and its Miller charge loads the
+node. Dummy gates tied as MOS capacitors gave -8 and -18 mV, and the offset moved by about
+10 mV for each um of dummy width, because the real load's PMOS only turns on below VREFP
+less its threshold. A load that matches over the whole swing is a copy of the real one, which
+saves nothing. The comparator keeps its two output inverters, whose offset is 0.004 mV
+without mismatch.
+
 ## Clock generator
 
 **Settling window too short at ss_cold.** The first delayed phases were ph2 delayed by an RC
@@ -96,6 +109,13 @@ and `lt`. A vector made in one plot vanishes after the next analysis, so loop ve
 `const`. signoff's start-up file sets `ngbehavior=hsa`, which changes the mismatch draw, so
 offset figures come from signoff runs only.
 
+**Planted threshold fault hidden by the layout.** The planted slip of the threshold pair wired
+with the wrong sign patched the comparator's netlist. Once the comparator is drawn, its benches
+simulate the extracted layout and the patch no longer reaches the circuit. The slip now sits in
+stage 1's wiring, which stays schematic: the upper comparator takes thlo and thhi the wrong way
+round, so its threshold is -Vref/8. The residue bench reads 4.94 LSB against its two-segment
+fit at ss_cold with it (0.67 LSB without), so the row residue_fit catches it.
+
 ## Amplifiers and bias
 
 **A model bin failed at ss.** A pfet of w = 0.42, l = 20 stopped ngspice with "Pclm not
@@ -132,6 +152,16 @@ and junction capacitance on the top plates does not.
 negative overdrive at VTOP at ss_cold, about 5 kohm, and left a 1 to 2 ns settling tail. The
 amplifier bench's own switches now have their body at VTOP.
 
+**Start-up bench passed with the start-up removed.** The beta multiplier's zero-current state
+is unstable in simulation at tt: leakage seeds it and the loop gain of 4 grows it, so the 10 us
+ramp started the reference with or without its start-up circuit. The bench now also starts a
+copy from its zero-current state (PMOS gates at the supply, NMOS gates at ground, through .ic
+on a steady supply) and reports the case farther from the settled value. With the start-up
+pull-up's gate tied to vdd, the held copy stays off at ff_hot (ratio 6e-7) and the ramped copy
+reaches only 0.27 of its current at ss_cold, while tt still starts by itself in 106 ns
+(startup bench, one scratch run a corner). The intact bias reads 1.00 in both cases at tt,
+ss_cold and ff_hot. The fault is kept as tests/faults/bias_no_startup.patch.
+
 ## Logic
 
 **Unknown outputs in the first reset test.** The first run counted five unknown samples. One
@@ -141,6 +171,20 @@ comparator inputs through the pipeline for four cycles after reset, while VALID 
 The bench now asserts reset with an edge at 1 ns and drives known inputs from the moment reset
 is released, as the core's comparators do once the clock runs. DOUT is not masked while VALID
 is low.
+
+**Stages 3 to 6 weighted at their nominal gain.** The back end first added the digits of
+stages 3 to 6 and the flash with radix-2 weights. Those stages are not calibrated, so their
+whole gain error (gains of 1.82 to 1.97 over corners) stayed in every code. Each later digit
+is now weighted by 1/1.93 (128, 66, 34, 18 and 9 eighths of an LSB, the flash centred at 14),
+and the reset values of both corrections are the nominal gain's (b' of 124 and 247 eighths).
+
+**Mean code error of about -0.5 LSB at tt.** The converter's codes sit about half an LSB low
+(mean -0.48 LSB, rms 0.72 LSB over the 50 judged words of a converter run at tt). Recomputing
+the codes from the traced digits with other stage-1 offsets shows the cause: the calibration's
+offset (b + c)/2 of stage 1 came out at 5 eighths, while 1 eighth gives a mean of +0.02 LSB.
+Points b and c are single conversions, each quantised by the back end to within half a flash
+step (about 4.5 eighths), so the offset carries up to that error into every code. It is part
+of the single-shot point error in the SNDR budget and is left to the model.
 
 ## Switch overdrive at ss, 1.7 V, -20 C
 
