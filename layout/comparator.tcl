@@ -137,6 +137,7 @@ proc dummy {name model w l x y gdir} {
     tie $model $w $l $x $y 1
     rect li [expr {$x - 0.165}] [expr {$y + $gdir * ($w / 2.0 + 0.19)}] \
         [expr {$x + 0.165}] [expr {$y + $gdir * ($shift + $height / 2.0 + 0.085)}]
+    # gate contact grown to the metal1 minimum area
     rect m1 [expr {$x - 0.145}] [expr {$y + $gdir * ($padoffset - 0.115)}] \
         [expr {$x + 0.145}] [expr {$y + $gdir * ($padoffset + 0.245)}]
 }
