@@ -56,11 +56,17 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
-	  code=$${PIPESTATUS[0]}; last=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
+	@mkdir -p build; cores=$$(nproc); \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  case $$name in incaline) jobs=$$(( cores > 4 ? cores - 2 : 2 ));; *) jobs=1;; esac; \
+	  ( signoff run $$config -j $$jobs > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.code ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/$$name.signoff.log; \
+	  last=$$(tail -n 1 build/$$name.signoff.log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
-	  [ $$code -eq 0 ] || status=1; \
+	  [ "$$(cat build/$$name.signoff.code)" = 0 ] || status=1; \
 	done; exit $$status
 
 pending:
