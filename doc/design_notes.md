@@ -186,6 +186,43 @@ Points b and c are single conversions, each quantised by the back end to within 
 step (about 4.5 eighths), so the offset carries up to that error into every code. It is part
 of the single-shot point error in the SNDR budget and is left to the model.
 
+## Layout
+
+Each drawn leaf is a Magic script under layout/ that places the kit's generated devices and
+wires them by hand. Figures below are from the comparator bench on the extracted comparator
+and capdac_s1 unless another bench is named.
+
+**Comparator decisions wrong at tt after the first drawing.** The first comparator, with one
+spine a net and gate contacts on both sides, decided the wrong way at tt (decision_ns 99).
+Its latch nodes carried 14.0 and 13.5 fF of wiring, and each summing node 0.49 fF to the
+threshold node on its own side. Without the summing-to-threshold coupling a private run of
+the same extracted netlist decided correctly (0.818 ns). Gate contacts went to one side, the
+latch inverters became columns, and the threshold tracks run between the input tracks.
+
+**Mirror imbalance of a few hundredths of a femtofarad.** The remaining wrong decisions came
+from imbalances of 0.04 to 0.1 fF between the two latch nodes' couplings (to the summing
+nodes, clk and vss). Nets now swap sides through paired crossovers at the centre, so the two
+halves are exact mirrors (largest imbalance 0.013 fF). Two spines a net were tried and
+dropped: the latch-to-latch coupling rose to 7.95 fF and ss_cold reached 1.58 ns. A tail
+coupling of 0.5 fF onto the threshold nodes made ff_hot decide wrongly at 0.8 V, and moving
+the threshold spines outward raised their coupling to clk (ss_cold 1.546 ns); vss shield
+spines on metal4 now sit between the threshold and clock spines. The drawn comparator decides
+in 0.819, 1.396 and 0.584 ns at tt, ss_cold and ff_hot (0.449, 0.772 and 0.359 ns on the
+schematic); 12.35 fF of wiring on each latch node makes the difference.
+
+**Little margin at 5 mV and 1.35 V (open).** At 1.35 V common mode the schematic comparator
+itself decides wrongly at 5 mV overdrive once one latch node carries 0.03 fF more coupling to
+the opposite summing node than its mirror (0.01 to 0.015 fF still passes, runs at tt with an
+added capacitor). The layout meets the row, but a redraw near the latch or another extractor
+can flip it. Less latch offset leaking through the input pairs at high common mode would give
+real margin.
+
+**Stage-1 capacitor array.** Cs of both sides and the four DAC halves of 3 units sit in a 7 by
+9 core of unit capacitors inside a ring of 36 dummies. A half of 3 units can be centred only
+on an odd grid, so the core holds 3 more dummies. The plan is symmetric under a half turn with
+the sides swapped, and every capacitor's centroid is the array's centre. Dummies have both
+plates tied to vss, and LVS drops them as shorted devices.
+
 ## Switch overdrive at ss, 1.7 V, -20 C
 
 Each switch was checked against the rule of 0.15 V of overdrive with its body effect (Incaline architecture, section Switches),
