@@ -152,6 +152,12 @@ foreach line $plan {
     foreach net {botp plo phi botn nlo nhi topp topn} {
         set xs($net) {}
     }
+
+    # Rows alternate which side each top plate leaves by, so the two tracks that share
+    # a gap between rows belong to the same plate. Tracks of topp and topn side by side
+    # coupled 36 fF across the amplifier input, which cost about a tenth of Cs/Ct.
+    set toward(topp) [expr {$row % 2 == 0 ? 1 : -1}]
+    set toward(topn) [expr {-$toward(topp)}]
     foreach unit $line {
         set x [expr {$column * $pitchx}]
         box [um [expr {$x - 2.51}]] [um [expr {$y - 1.78}]] [um [expr {$x - 2.51}]] [um [expr {$y - 1.78}]]
@@ -162,10 +168,10 @@ foreach line $plan {
         if {$unit eq "D"} {
             rect m4 [expr {$x + 0.655}] [expr {$y - 0.5}] [expr {$x + 2.01}] [expr {$y + 0.5}]
         } elseif {$unit in {P L H}} {
-            rect m4 [expr {$x - 0.93}] [expr {$y + 1.385}] [expr {$x - 0.53}] [expr {$y + 2.45}]
+            rect m4 [expr {$x - 0.93}] [expr {$y + $toward(topp) * 1.385}] [expr {$x - 0.53}] [expr {$y + $toward(topp) * 2.45}]
             lappend xs(topp) [expr {$x - 0.53}]
         } else {
-            rect m4 [expr {$x - 0.93}] [expr {$y - 1.385}] [expr {$x - 0.53}] [expr {$y - 2.45}]
+            rect m4 [expr {$x - 0.93}] [expr {$y + $toward(topn) * 1.385}] [expr {$x - 0.53}] [expr {$y + $toward(topn) * 2.45}]
             lappend xs(topn) [expr {$x - 0.93}]
         }
         if {$unit ne "D"} {
@@ -174,14 +180,16 @@ foreach line $plan {
         incr column
     }
 
-    # top-plate tracks, topp above the row to the left bus, topn below it to the right
+    # top-plate tracks, topp to the left bus and topn to the right
     if {[llength $xs(topp)]} {
-        rect m4 -28.3 [expr {$y + 2.05}] [tcl::mathfunc::max {*}$xs(topp)] [expr {$y + 2.45}]
-        lappend reach(topp) [expr {$y + 2.25}]
+        set ytrack [expr {$y + $toward(topp) * 2.25}]
+        rect m4 -28.3 [expr {$ytrack - 0.2}] [tcl::mathfunc::max {*}$xs(topp)] [expr {$ytrack + 0.2}]
+        lappend reach(topp) $ytrack
     }
     if {[llength $xs(topn)]} {
-        rect m4 [tcl::mathfunc::min {*}$xs(topn)] [expr {$y - 2.45}] 28.3 [expr {$y - 2.05}]
-        lappend reach(topn) [expr {$y - 2.25}]
+        set ytrack [expr {$y + $toward(topn) * 2.25}]
+        rect m4 [tcl::mathfunc::min {*}$xs(topn)] [expr {$ytrack - 0.2}] 28.3 [expr {$ytrack + 0.2}]
+        lappend reach(topn) $ytrack
     }
 
     # bottom-plate tracks on metal2, each to its own bus on metal1
