@@ -1,15 +1,14 @@
 Residue amplifiers in their stages: windowed and static stage gain, cubic term, offset, settling
 * Three chains, each a real stage driving the real next stage: stage_s1 into
-* stage_s2, stage_s2 into stage, stage into stage. Each cycle is 16 ns: the
-* stage under test samples in ph1 as in the converter, then amplifies for
+* stage_s2, stage_s2 into stage, stage into stage. The clock generator runs at
+* 16 ns with the converter's 4 ns high time, so every stage under test samples,
+* latches and is released exactly as in the converter, then amplifies for about
 * 11 ns so the static output can be read too. Its comparators are held in
-* reset, so d = 0 and the residue is G times the sampled input. The next
-* stage tracks through the whole amplify phase with its top plates at VTOP,
-* so its bottom-plate difference at 8.1 ns, the instant the converter's
-* ph2e opens them, is the value that the next stage would hold.
-* The output is released after the comparator latch by the clock
-* generator's delay at the corner (1.27 ns tt, 1.64 ns ss_cold, 1.03 ns
-* ff_hot), told apart by the supply.
+* reset, so d = 0 and the residue is G times the sampled input. The next stage
+* tracks through the whole amplify phase with its top plates at VTOP; its
+* bottom-plate difference at the instant where the converter's ph2e would open
+* them, half a converter period after the clock's fall plus the generator's own
+* delay to that edge, is the value that the next stage would hold.
 
 * supplies and references
 vsupply vdd 0 {vdd}
@@ -40,29 +39,10 @@ cwtail vtail 0 30f
 .include spice/stage_s2.sp
 .include spice/stage.sp
 
-* phases, 100 ps edges through 50 ohm, times of the edge midpoints
-.param release = {vdd < 1.75 ? 1.64n : (vdd > 1.85 ? 1.03n : 1.27n)}
-* ph1 0.2 to 4.2 ns, ph1e falls at 4.1 ns
-vph1 ph1_s 0 pulse(0 {vdd} 0.15n 0.1n 0.1n 3.9n 16n)
-vph1b ph1b_s 0 pulse({vdd} 0 0.15n 0.1n 0.1n 3.9n 16n)
-vph1e ph1e_s 0 pulse(0 {vdd} 0.15n 0.1n 0.1n 3.8n 16n)
-vph1eb ph1eb_s 0 pulse({vdd} 0 0.15n 0.1n 0.1n 3.8n 16n)
-* amplify phase 4.4 to 15.8 ns, next stage opens its top plates at 15.7 ns
-vph2 ph2_s 0 pulse(0 {vdd} 4.35n 0.1n 0.1n 11.3n 16n)
-vph2b ph2b_s 0 pulse({vdd} 0 4.35n 0.1n 0.1n 11.3n 16n)
-vph2e ph2e_s 0 pulse(0 {vdd} 4.35n 0.1n 0.1n 11.2n 16n)
-vph2eb ph2eb_s 0 pulse({vdd} 0 4.35n 0.1n 0.1n 11.2n 16n)
-* output release after the latch at 4.1 ns, falls with ph2
-vrstb rstb_s 0 pulse(0 {vdd} {4.05n + release} 0.1n 0.1n {11.6n - release} 16n)
-rph1 ph1_s ph1 50
-rph1b ph1b_s ph1_b 50
-rph1e ph1e_s ph1e 50
-rph1eb ph1eb_s ph1e_b 50
-rph2 ph2_s ph2 50
-rph2b ph2b_s ph2_b 50
-rph2e ph2e_s ph2e 50
-rph2eb ph2eb_s ph2e_b 50
-rrstb rstb_s rstb 50
+* clock generator, 16 ns clock through 50 ohm with 100 ps edges, high for 4 ns
+vclk clk_s 0 pulse(0 {vdd} 1n 0.1n 0.1n 3.9n 16n)
+rclk clk_s clk 50
+xclock clk ph1 ph1_b ph1e ph1e_b ph1d ph2 ph2_b ph2e ph2e_b ph2d ck1 ck2 vdd 0 clockgen
 cwph1 ph1 0 30f
 cwph1b ph1_b 0 30f
 cwph2 ph2 0 30f
@@ -76,26 +56,26 @@ vck ck 0 0
 .param cm1 = 0.9
 .param cm2 = {vdd - 0.55}
 
-vin1p in1p_s 0 pwl(0 {cm1} 16n {cm1+0} 16.1n {cm1+0.0078125} 32n {cm1+0.0078125} 32.1n {cm1-0.0078125}
-+ 48n {cm1-0.0078125} 48.1n {cm1+0.03125} 64n {cm1+0.03125} 64.1n {cm1-0.03125}
-+ 80n {cm1-0.03125} 80.1n {cm1+0.0625} 96n {cm1+0.0625} 96.1n {cm1-0.0625}
-+ 112n {cm1-0.0625} 112.1n {cm1+0.09375} 128n {cm1+0.09375} 128.1n {cm1-0.09375}
-+ 144n {cm1-0.09375} 144.1n {cm1+0.125} 160n {cm1+0.125} 160.1n {cm1-0.125})
-vin1n in1n_s 0 pwl(0 {cm1} 16n {cm1+0} 16.1n {cm1-0.0078125} 32n {cm1-0.0078125} 32.1n {cm1+0.0078125}
-+ 48n {cm1+0.0078125} 48.1n {cm1-0.03125} 64n {cm1-0.03125} 64.1n {cm1+0.03125}
-+ 80n {cm1+0.03125} 80.1n {cm1-0.0625} 96n {cm1-0.0625} 96.1n {cm1+0.0625}
-+ 112n {cm1+0.0625} 112.1n {cm1-0.09375} 128n {cm1-0.09375} 128.1n {cm1+0.09375}
-+ 144n {cm1+0.09375} 144.1n {cm1-0.125} 160n {cm1-0.125} 160.1n {cm1+0.125})
-vin2p in2p_s 0 pwl(0 {cm2} 16n {cm2+0} 16.1n {cm2+0.0078125} 32n {cm2+0.0078125} 32.1n {cm2-0.0078125}
-+ 48n {cm2-0.0078125} 48.1n {cm2+0.03125} 64n {cm2+0.03125} 64.1n {cm2-0.03125}
-+ 80n {cm2-0.03125} 80.1n {cm2+0.0625} 96n {cm2+0.0625} 96.1n {cm2-0.0625}
-+ 112n {cm2-0.0625} 112.1n {cm2+0.09375} 128n {cm2+0.09375} 128.1n {cm2-0.09375}
-+ 144n {cm2-0.09375} 144.1n {cm2+0.125} 160n {cm2+0.125} 160.1n {cm2-0.125})
-vin2n in2n_s 0 pwl(0 {cm2} 16n {cm2+0} 16.1n {cm2-0.0078125} 32n {cm2-0.0078125} 32.1n {cm2+0.0078125}
-+ 48n {cm2+0.0078125} 48.1n {cm2-0.03125} 64n {cm2-0.03125} 64.1n {cm2+0.03125}
-+ 80n {cm2+0.03125} 80.1n {cm2-0.0625} 96n {cm2-0.0625} 96.1n {cm2+0.0625}
-+ 112n {cm2+0.0625} 112.1n {cm2-0.09375} 128n {cm2-0.09375} 128.1n {cm2+0.09375}
-+ 144n {cm2+0.09375} 144.1n {cm2-0.125} 160n {cm2-0.125} 160.1n {cm2+0.125})
+vin1p in1p_s 0 pwl(0 {cm1} 17.05n {cm1+0} 17.15n {cm1+0.0078125} 33.05n {cm1+0.0078125} 33.15n {cm1-0.0078125}
++ 49.05n {cm1-0.0078125} 49.15n {cm1+0.03125} 65.05n {cm1+0.03125} 65.15n {cm1-0.03125}
++ 81.05n {cm1-0.03125} 81.15n {cm1+0.0625} 97.05n {cm1+0.0625} 97.15n {cm1-0.0625}
++ 113.05n {cm1-0.0625} 113.15n {cm1+0.09375} 129.05n {cm1+0.09375} 129.15n {cm1-0.09375}
++ 145.05n {cm1-0.09375} 145.15n {cm1+0.125} 161.05n {cm1+0.125} 161.15n {cm1-0.125})
+vin1n in1n_s 0 pwl(0 {cm1} 17.05n {cm1+0} 17.15n {cm1-0.0078125} 33.05n {cm1-0.0078125} 33.15n {cm1+0.0078125}
++ 49.05n {cm1+0.0078125} 49.15n {cm1-0.03125} 65.05n {cm1-0.03125} 65.15n {cm1+0.03125}
++ 81.05n {cm1+0.03125} 81.15n {cm1-0.0625} 97.05n {cm1-0.0625} 97.15n {cm1+0.0625}
++ 113.05n {cm1+0.0625} 113.15n {cm1-0.09375} 129.05n {cm1-0.09375} 129.15n {cm1+0.09375}
++ 145.05n {cm1+0.09375} 145.15n {cm1-0.125} 161.05n {cm1-0.125} 161.15n {cm1+0.125})
+vin2p in2p_s 0 pwl(0 {cm2} 17.05n {cm2+0} 17.15n {cm2+0.0078125} 33.05n {cm2+0.0078125} 33.15n {cm2-0.0078125}
++ 49.05n {cm2-0.0078125} 49.15n {cm2+0.03125} 65.05n {cm2+0.03125} 65.15n {cm2-0.03125}
++ 81.05n {cm2-0.03125} 81.15n {cm2+0.0625} 97.05n {cm2+0.0625} 97.15n {cm2-0.0625}
++ 113.05n {cm2-0.0625} 113.15n {cm2+0.09375} 129.05n {cm2+0.09375} 129.15n {cm2-0.09375}
++ 145.05n {cm2-0.09375} 145.15n {cm2+0.125} 161.05n {cm2+0.125} 161.15n {cm2-0.125})
+vin2n in2n_s 0 pwl(0 {cm2} 17.05n {cm2+0} 17.15n {cm2-0.0078125} 33.05n {cm2-0.0078125} 33.15n {cm2+0.0078125}
++ 49.05n {cm2+0.0078125} 49.15n {cm2-0.03125} 65.05n {cm2-0.03125} 65.15n {cm2+0.03125}
++ 81.05n {cm2+0.03125} 81.15n {cm2-0.0625} 97.05n {cm2-0.0625} 97.15n {cm2+0.0625}
++ 113.05n {cm2+0.0625} 113.15n {cm2-0.09375} 129.05n {cm2-0.09375} 129.15n {cm2+0.09375}
++ 145.05n {cm2+0.09375} 145.15n {cm2-0.125} 161.05n {cm2-0.125} 161.15n {cm2+0.125})
 * converter input through 25 ohm a side, later stages through about their driver's load
 rin1p in1p_s in1p 25
 rin1n in1n_s in1n 25
@@ -105,7 +85,7 @@ rin3p in2p_s in3p 600
 rin3n in2n_s in3n 600
 
 * stage 1 into stage 2
-xdut1 in1p in1n op1 on1 vtop vcal0 vcal1 vcal2 idle idle idle idle ph1 ph1_b ph1e ph1e_b ph2 ph2_b ck rstb
+xdut1 in1p in1n op1 on1 vtop vcal0 vcal1 vcal2 idle idle idle idle ph1 ph1_b ph1e ph1e_b ph2 ph2_b ck ph2d
 + vrefp vrefn vtail vchp vchn u1 d1 vdd 0 stage_s1
 xnext1 op1 on1 n1p n1n vtop vcal0 vcal1 vcal2 idle idle idle idle ph2 ph2_b ph2e ph2e_b ph1 ph1_b ck 0
 + vrefp vrefn vtail vchp vchn nu1 nd1 vdd 0 stage_s2
@@ -113,14 +93,14 @@ cw1p op1 0 15f
 cw1n on1 0 15f
 
 * stage 2 into stage 3
-xdut2 in2p in2n op2 on2 vtop vcal0 vcal1 vcal2 idle idle idle idle ph1 ph1_b ph1e ph1e_b ph2 ph2_b ck rstb
+xdut2 in2p in2n op2 on2 vtop vcal0 vcal1 vcal2 idle idle idle idle ph1 ph1_b ph1e ph1e_b ph2 ph2_b ck ph2d
 + vrefp vrefn vtail vchp vchn u2 d2 vdd 0 stage_s2
 xnext2 op2 on2 n2p n2n vtop ph2 ph2_b ph2e ph2e_b ph1 ph1_b ck 0 vrefp vrefn vtail vchp vchn nu2 nd2 vdd 0 stage
 cw2p op2 0 12f
 cw2n on2 0 12f
 
 * stage 3 into stage 4
-xdut3 in3p in3n op3 on3 vtop ph1 ph1_b ph1e ph1e_b ph2 ph2_b ck rstb vrefp vrefn vtail vchp vchn u3 d3 vdd 0 stage
+xdut3 in3p in3n op3 on3 vtop ph1 ph1_b ph1e ph1e_b ph2 ph2_b ck ph2d vrefp vrefn vtail vchp vchn u3 d3 vdd 0 stage
 xnext3 op3 on3 n3p n3n vtop ph2 ph2_b ph2e ph2e_b ph1 ph1_b ck 0 vrefp vrefn vtail vchp vchn nu3 nd3 vdd 0 stage
 cw3p op3 0 12f
 cw3n on3 0 12f
@@ -139,13 +119,47 @@ xamp_power3 vtop vtop p3p p3n vdd_amp3 vtail_p vdd_amp3 0 amp
 .save v(op1) v(on1) v(op2) v(on2) v(op3) v(on3)
 .save v(xnext1.botp) v(xnext1.botn) v(xnext2.botp) v(xnext2.botn) v(xnext3.botp) v(xnext3.botn)
 .save v(xdut1.topp) v(xdut1.topn) v(xdut2.topp) v(xdut2.topn) v(xdut3.topp) v(xdut3.topn)
-.save i(vpower_bias) i(vpower1) i(vpower2) i(vpower3) v(rstb)
-.csparam release_time = {release}
+.save i(vpower_bias) i(vpower1) i(vpower2) i(vpower3) v(clk) v(ph1e) v(ph2e) v(ph2d)
+.csparam half_supply = {vdd/2}
 .csparam supply_level = {vdd}
 
 .control
 set num_threads=1
-tran 10p 176n
+tran 10p 177.05n
+
+* edges of the first cycle, the same in every cycle
+let t_latch = -1
+let t_release = -1
+let t_fall = -1
+let t_rise = -1
+let t_open = -1
+meas tran t_latch when v(ph1e)=half_supply fall=1 from=3n
+meas tran t_release when v(ph2d)=half_supply rise=1 from=3n
+meas tran t_fall when v(clk)=half_supply fall=1
+meas tran t_rise when v(clk)=half_supply rise=2
+meas tran t_open when v(ph2e)=half_supply fall=1 from=10n
+if t_latch < 0
+  echo "error: latch edge not found"
+  quit 1
+end
+if t_release < 0
+  echo "error: release edge not found"
+  quit 1
+end
+if t_fall < 0
+  echo "error: clock fall not found"
+  quit 1
+end
+if t_rise < 0
+  echo "error: clock rise not found"
+  quit 1
+end
+if t_open lt t_rise
+  echo "error: ph2e fall not found"
+  quit 1
+end
+let t_hold = t_fall + 4e-9 + (t_open - t_rise)
+let t_settled = t_rise - 0.15e-9
 
 let x = vector(11)
 
@@ -182,13 +196,13 @@ foreach stage 1 2 3
   let held = held$stage
   let top = top$stage
 
-  * sampled at 8.1 ns and settled at 15.5 ns in every cycle
+  * held where ph2e would open, and settled just before the next clock edge
   let y = vector(11)
   let z = vector(11)
   let k = 0
   while k < 11
-    let twindow = 16e-9 * k + 8.1e-9
-    let tstatic = 16e-9 * k + 15.5e-9
+    let twindow = 16e-9 * k + t_hold
+    let tstatic = 16e-9 * k + t_settled
     let level = -99
     meas tran level find held at=$&twindow
     if level < -9
@@ -205,8 +219,8 @@ foreach stage 1 2 3
   end
 
   * amplifier alone, settled
-  let tplus = 16e-9 + 15.5e-9
-  let tminus = 32e-9 + 15.5e-9
+  let tplus = 16e-9 + t_settled
+  let tminus = 32e-9 + t_settled
   let topplus = -99
   let topminus = -99
   meas tran topplus find top at=$&tplus
@@ -248,8 +262,8 @@ foreach stage 1 2 3
   let final = z[9]
   let v90 = final * 0.9
   let v99 = final * 0.99
-  let tstart = 16e-9 * 9 + 4.1e-9
-  let tstop = 16e-9 * 9 + 15.5e-9
+  let tstart = 16e-9 * 9 + t_latch
+  let tstop = 16e-9 * 9 + t_settled
   let t90 = -1
   let t99 = -1
   meas tran t90 when out=$&v90 rise=1 from=$&tstart to=$&tstop
@@ -290,7 +304,8 @@ let offset3 = offsets[2]
 let tau1 = taus[0]
 let tau2 = taus[1]
 let tau3 = taus[2]
-let window = (8.1e-9 - 4.1e-9 - release_time) * 1e9
+let window = (t_hold - t_release) * 1e9
+let release = (t_release - t_latch) * 1e9
 echo "g1 = $&g1"
 echo "g2 = $&g2"
 echo "g3 = $&g3"
@@ -310,16 +325,17 @@ echo "tau1_ns = $&tau1"
 echo "tau2_ns = $&tau2"
 echo "tau3_ns = $&tau3"
 echo "window_ns = $&window"
+echo "release_ns = $&release"
 
 * six amplifiers and the bias
 let ibias_cell = -1
 let iamp1 = -1
 let iamp2 = -1
 let iamp3 = -1
-meas tran ibias_cell avg i(vpower_bias) from=150n to=159n
-meas tran iamp1 avg i(vpower1) from=150n to=159n
-meas tran iamp2 avg i(vpower2) from=150n to=159n
-meas tran iamp3 avg i(vpower3) from=150n to=159n
+meas tran ibias_cell avg i(vpower_bias) from=151n to=160n
+meas tran iamp1 avg i(vpower1) from=151n to=160n
+meas tran iamp2 avg i(vpower2) from=151n to=160n
+meas tran iamp3 avg i(vpower3) from=151n to=160n
 if iamp3 > 0
   let failed = 1
 end

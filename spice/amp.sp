@@ -2,20 +2,22 @@
 .subckt amp inp inn outp outn rstb vtail vdd vss
 
 * input pair, each in its own p-well with the body at its source
-xm1 outn inp sp sp sky130_fd_pr__nfet_01v8_lvt w=28.9 l=0.2 as=8.381 ad=8.381 ps=58.38 pd=58.38 $ gm/Id near 14 at 0.4 mA, L=0.2 keeps ro well above RL
-xm2 outp inn sn sn sky130_fd_pr__nfet_01v8_lvt w=28.9 l=0.2 as=8.381 ad=8.381 ps=58.38 pd=58.38
+xm1 outn inp sp sp sky130_fd_pr__nfet_01v8 w=48.9 l=0.2 as=14.181 ad=14.181 ps=98.38 pd=98.38 $ W/L per mA 1.7 times stage 1's, against its input common mode 0.12 V higher
+xm2 outp inn sn sn sky130_fd_pr__nfet_01v8 w=48.9 l=0.2 as=14.181 ad=14.181 ps=98.38 pd=98.38
 
-* overlap capacitance from each gate to the far output, against the pair's Miller charge
-xn1 outp inp outp vss sky130_fd_pr__nfet_01v8_lvt w=14.45 l=0.15 as=4.19 ad=4.19 ps=29.48 pd=29.48 $ overlap equal to the pair's Cgd
-xn2 outn inn outn vss sky130_fd_pr__nfet_01v8_lvt w=14.45 l=0.15 as=4.19 ad=4.19 ps=29.48 pd=29.48
+* neutralisation: each gate's overlap to the far output
+* Sized past the pair's own Cgd, so the Miller charge is cancelled and the top plate
+* carries little MOS capacitance, which would not follow the MIM capacitors' corner.
+xn1 outp inp outp vss sky130_fd_pr__nfet_01v8 w=57.8 l=0.15 as=16.762 ad=16.762 ps=116.18 pd=116.18
+xn2 outn inn outn vss sky130_fd_pr__nfet_01v8 w=57.8 l=0.15 as=16.762 ad=16.762 ps=116.18 pd=116.18
 
 * tails, mirrored from the constant-gm reference
-xt1 sp vtail vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 as=27.84 ad=27.84 ps=192.58 pd=192.58 $ 0.4 mA, 8 times the reference diode
-xt2 sn vtail vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 as=27.84 ad=27.84 ps=192.58 pd=192.58
+xt1 sp vtail vss vss sky130_fd_pr__nfet_01v8 w=177.6 l=1 as=51.504 ad=51.504 ps=355.78 pd=355.78 $ 0.4 mA, 8 times the reference diode; wide for 0.1 V of saturation voltage
+xt2 sn vtail vss vss sky130_fd_pr__nfet_01v8 w=177.6 l=1 as=51.504 ad=51.504 ps=355.78 pd=355.78
 
 * degeneration, two strips in parallel
-xrs00 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=14.1 $ stage gain 1.93 at tt with the real sampler and next stage
-xrs10 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=14.1
+xrs00 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=15.06 $ stage gain 1.93 at tt with the real sampler and next stage
+xrs10 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=15.06
 
 * loads, two strips in series a side
 xla00 vdd la01 vss sky130_fd_pr__res_high_po w=5.73 l=10.85 $ 0.55 V drop at tt

@@ -1,21 +1,25 @@
 * amp_s1: stage-1 residue amplifier, degenerated NMOS pair with poly loads
 .subckt amp_s1 inp inn outp outn rstb vtail vdd vss
 
-* input pair, each in its own p-well with the body at its source
-xm1 outn inp sp sp sky130_fd_pr__nfet_01v8_lvt w=65 l=0.2 as=18.85 ad=18.85 ps=130.58 pd=130.58 $ gm/Id near 14 at 0.9 mA, L=0.2 keeps ro well above RL
-xm2 outp inn sn sn sky130_fd_pr__nfet_01v8_lvt w=65 l=0.2 as=18.85 ad=18.85 ps=130.58 pd=130.58
+* Diffusion areas are those of the drawn fingers, which share their inner strips.
 
-* overlap capacitance from each gate to the far output, against the pair's Miller charge
-xn1 outp inp outp vss sky130_fd_pr__nfet_01v8_lvt w=32.5 l=0.15 as=9.425 ad=9.425 ps=65.58 pd=65.58 $ overlap equal to the pair's Cgd
-xn2 outn inn outn vss sky130_fd_pr__nfet_01v8_lvt w=32.5 l=0.15 as=9.425 ad=9.425 ps=65.58 pd=65.58
+* input pair, each in its own p-well with the body at its source
+xm1 outn inp sp sp sky130_fd_pr__nfet_01v8 w=80 l=0.25 as=23.2 ad=11.6 ps=162.32 pd=81.16 $ standard threshold and 20 um2, for 3 sigma offset under 8 mV
+xm2 outp inn sn sn sky130_fd_pr__nfet_01v8 w=80 l=0.25 as=17.4 ad=11.6 ps=121.74 pd=81.16
+
+* neutralisation: each gate's overlap to the far output
+* Sized past the pair's own Cgd, so the Miller charge is cancelled and the top plate
+* carries little MOS capacitance, which would not follow the MIM capacitors' corner.
+xn1 outp inp outp vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 as=25.375 ad=25.375 ps=106.45 pd=106.45 $ 1.75 times the pair's width
+xn2 outn inn outn vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 as=25.375 ad=25.375 ps=106.45 pd=106.45
 
 * tails, mirrored from the constant-gm reference
-xt1 sp vtail vss vss sky130_fd_pr__nfet_01v8 w=216 l=1 as=62.64 ad=62.64 ps=432.58 pd=432.58 $ 0.9 mA, 18 times the reference diode
-xt2 sn vtail vss vss sky130_fd_pr__nfet_01v8 w=216 l=1 as=62.64 ad=62.64 ps=432.58 pd=432.58
+xt1 sp vtail vss vss sky130_fd_pr__nfet_01v8 w=399.6 l=1 as=77.256 ad=57.942 ps=469.22 pd=401.1 $ 0.9 mA, 18 times the reference diode; wide for 0.1 V of saturation voltage
+xt2 sn vtail vss vss sky130_fd_pr__nfet_01v8 w=399.6 l=1 as=77.256 ad=57.942 ps=469.22 pd=401.1
 
 * degeneration, two strips in parallel
-xrs00 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=6.47 $ stage gain 1.93 at tt with the real sampler and next stage
-xrs10 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=6.47
+xrs00 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=7.17 $ stage gain 1.93 at tt with the real sampler and next stage
+xrs10 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=7.17
 
 * loads, two strings of two strips a side
 xla00 vdd la01 vss sky130_fd_pr__res_high_po w=5.73 l=9.5 $ 0.55 V drop at tt

@@ -2,20 +2,22 @@
 .subckt amp_s2 inp inn outp outn rstb vtail vdd vss
 
 * input pair, each in its own p-well with the body at its source
-xm1 outn inp sp sp sky130_fd_pr__nfet_01v8_lvt w=43.3 l=0.2 as=12.557 ad=12.557 ps=87.18 pd=87.18 $ gm/Id near 14 at 0.6 mA, L=0.2 keeps ro well above RL
-xm2 outp inn sn sn sky130_fd_pr__nfet_01v8_lvt w=43.3 l=0.2 as=12.557 ad=12.557 ps=87.18 pd=87.18
+xm1 outn inp sp sp sky130_fd_pr__nfet_01v8 w=73.3 l=0.2 as=21.257 ad=21.257 ps=147.18 pd=147.18 $ W/L per mA 1.7 times stage 1's, against its input common mode 0.12 V higher
+xm2 outp inn sn sn sky130_fd_pr__nfet_01v8 w=73.3 l=0.2 as=21.257 ad=21.257 ps=147.18 pd=147.18
 
-* overlap capacitance from each gate to the far output, against the pair's Miller charge
-xn1 outp inp outp vss sky130_fd_pr__nfet_01v8_lvt w=21.65 l=0.15 as=6.278 ad=6.278 ps=43.88 pd=43.88 $ overlap equal to the pair's Cgd
-xn2 outn inn outn vss sky130_fd_pr__nfet_01v8_lvt w=21.65 l=0.15 as=6.278 ad=6.278 ps=43.88 pd=43.88
+* neutralisation: each gate's overlap to the far output
+* Sized past the pair's own Cgd, so the Miller charge is cancelled and the top plate
+* carries little MOS capacitance, which would not follow the MIM capacitors' corner.
+xn1 outp inp outp vss sky130_fd_pr__nfet_01v8 w=86.7 l=0.15 as=25.143 ad=25.143 ps=173.98 pd=173.98
+xn2 outn inn outn vss sky130_fd_pr__nfet_01v8 w=86.7 l=0.15 as=25.143 ad=25.143 ps=173.98 pd=173.98
 
 * tails, mirrored from the constant-gm reference
-xt1 sp vtail vss vss sky130_fd_pr__nfet_01v8 w=144 l=1 as=41.76 ad=41.76 ps=288.58 pd=288.58 $ 0.6 mA, 12 times the reference diode
-xt2 sn vtail vss vss sky130_fd_pr__nfet_01v8 w=144 l=1 as=41.76 ad=41.76 ps=288.58 pd=288.58
+xt1 sp vtail vss vss sky130_fd_pr__nfet_01v8 w=266.4 l=1 as=77.256 ad=77.256 ps=533.38 pd=533.38 $ 0.6 mA, 12 times the reference diode; wide for 0.1 V of saturation voltage
+xt2 sn vtail vss vss sky130_fd_pr__nfet_01v8 w=266.4 l=1 as=77.256 ad=77.256 ps=533.38 pd=533.38
 
 * degeneration, two strips in parallel
-xrs00 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=10.03 $ stage gain 1.92 at tt with the real sampler and next stage
-xrs10 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=10.03
+xrs00 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=10.63 $ stage gain 1.93 at tt with the real sampler and next stage
+xrs10 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=10.63
 
 * loads, two strings of three strips a side
 xla00 vdd la01 vss sky130_fd_pr__res_high_po w=5.73 l=9.5 $ 0.55 V drop at tt

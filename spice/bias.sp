@@ -1,18 +1,22 @@
 * bias: constant-gm reference for the amplifier tails, with start-up and IBIAS diodes
 .subckt bias ibias vtail vchp vchn vdd vss
 
-* beta multiplier: the pair device at the pair's own current density, body at source
-xm1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.2 as=1.044 ad=1.044 ps=7.78 pd=7.78 $ 50 uA at the pairs' current density, so gm tracks them
-xm2 vbp vbn sr sr sky130_fd_pr__nfet_01v8_lvt w=14.4 l=0.2 as=4.176 ad=4.176 ps=29.38 pd=29.38 $ K = 4
-xr0 sr r1 vss sky130_fd_pr__res_high_po w=5.73 l=8.8 $ strips of the load width, so gm R and the gain hold
-xr1 r1 r2 vss sky130_fd_pr__res_high_po w=5.73 l=8.8
-xr2 r2 vss vss sky130_fd_pr__res_high_po w=5.73 l=8.8
+* beta multiplier on the pairs' device type
+* The reference runs at about three times the stage-1 pair's current per square, so the pairs'
+* gm R rises a little as the poly resistance falls. The corners move res and cap together, and
+* this lean of the gain then offsets part of the Cs/Ct spread; a res corner opposite to the cap
+* corner would add the two instead.
+xm1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 50 uA; L=0.5 keeps the supply out of gm R
+xm2 vbp vbn sr sr sky130_fd_pr__nfet_01v8 w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ K = 4
+xr0 sr r1 vss sky130_fd_pr__res_high_po w=5.73 l=15.426 $ strips of the load width, so gm R and the gain hold
+xr1 r1 r2 vss sky130_fd_pr__res_high_po w=5.73 l=15.426
+xr2 r2 vss vss sky130_fd_pr__res_high_po w=5.73 l=15.426
 xm3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 50 uA, long for matching and output resistance
 xm4 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * tail gate line, a diode at the tails' own length
 xm5 vtail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xmt vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ 50 uA, tails are 18, 12 and 8 times wider
+xmt vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=22.2 l=1 as=6.438 ad=6.438 ps=44.98 pd=44.98 $ 50 uA, tails are 18, 12 and 8 times wider
 
 * start-up: st is pulled up until the tail line carries current, and pulls vbp down
 xs1 st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ about 1 uA pull-up
