@@ -1,0 +1,272 @@
+# amp_s1: stage-1 residue amplifier, drawn from the kit's device generators
+units microns
+drc off
+load amp_s1
+
+proc rect {layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} {
+    square metal1 $x $y 0.165
+    square metal2 $x $y 0.165
+    square via1 $x $y 0.13
+}
+
+proc via2 {x y} {
+    square metal2 $x $y 0.2
+    square metal3 $x $y 0.2
+    square via2 $x $y 0.14
+}
+
+proc mcon {x y} {
+    square locali $x $y 0.1
+    square metal1 $x $y 0.145
+    square viali $x $y 0.085
+}
+
+# one device from the kit's generator, centred on (x, y)
+proc place {name device x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    select cell $name
+    set b [box values]
+    move [expr {$x - ([lindex $b 0] + [lindex $b 2]) / 2.0}] [expr {$y - ([lindex $b 1] + [lindex $b 3]) / 2.0}]
+    select clear
+}
+
+# x of a source-drain strip and of a gate finger in a generated MOS
+proc strip {x nf pitch i} {
+    return [expr {$x + ($i - $nf / 2.0) * $pitch}]
+}
+
+proc finger {x nf pitch j} {
+    return [expr {$x + ($j - ($nf - 1) / 2.0) * $pitch}]
+}
+
+# via1 onto the listed strips at height y
+proc vias {x nf pitch y strips} {
+    foreach i $strips {
+        via1 [strip $x $nf $pitch $i] $y
+    }
+}
+
+# coordinates
+set tail_y 20.0
+set rs_l 7.17
+set rs_y 45.72
+set pair_y 72.5
+set low_y 105.66
+set high_y 122.2
+set rail_on 94.0
+set rail_op 96.0
+set rail_vdd 131.5
+set short_x 23.0
+set short_y 95.0
+
+set tail_x {-15.45 -5.15 5.15 15.45}
+set pair_a {-4.49 4.49}
+set neut_x {-9.795 9.795}
+
+# tails, xt1 outside and xt2 inside for a common centroid
+foreach name {xt1a xt2a xt2b xt1b} x $tail_x {
+    place $name sky130_fd_pr__nfet_01v8 $x $tail_y w 33.3 l 1 nf 6 guard 1
+}
+
+# degeneration, both strips between the sources
+place xrs sky130_fd_pr__res_high_po_5p73 0 $rs_y l $rs_l nx 2
+
+# input pair, each device in its own isolated p-well: xm1 outside, xm2 in the middle
+place xm1a sky130_fd_pr__nfet_01v8 [lindex $pair_a 0] $pair_y w 20 l 0.25 nf 2 guard 1
+place xm2 sky130_fd_pr__nfet_01v8 0 $pair_y w 20 l 0.25 nf 4 guard 1
+place xm1b sky130_fd_pr__nfet_01v8 [lindex $pair_a 1] $pair_y w 20 l 0.25 nf 2 guard 1
+
+# neutralisation beside the pair
+place xn1 sky130_fd_pr__nfet_01v8 [lindex $neut_x 0] $pair_y w 35 l 0.15 nf 4 guard 1
+place xn2 sky130_fd_pr__nfet_01v8 [lindex $neut_x 1] $pair_y w 35 l 0.15 nf 4 guard 1
+
+# loads: two rows of six strips, dummies at both ends, strings a0 b0 b1 a1 between
+place xll sky130_fd_pr__res_high_po_5p73 0 $low_y l 9.5 nx 6
+place xlh sky130_fd_pr__res_high_po_5p73 0 $high_y l 9.5 nx 6
+
+# output short
+place xshort sky130_fd_pr__pfet_01v8 $short_x $short_y w 8 l 0.15 nf 2 guard 1
+
+# deep n-well under the pair, with its n-well ring and the wells between the islands
+rect dnwell -7.1 [expr {$pair_y - 12.28}] 7.1 [expr {$pair_y + 12.28}]
+rect nwell -7.5 [expr {$pair_y - 12.68}] 7.5 [expr {$pair_y - 11.05}]
+rect nwell -7.5 [expr {$pair_y + 11.05}] 7.5 [expr {$pair_y + 12.68}]
+rect nwell -7.5 [expr {$pair_y - 11.05}] -5.865 [expr {$pair_y + 11.05}]
+rect nwell 5.865 [expr {$pair_y - 11.05}] 7.5 [expr {$pair_y + 11.05}]
+rect nwell -3.115 [expr {$pair_y - 11.05}] -1.915 [expr {$pair_y + 11.05}]
+rect nwell 1.915 [expr {$pair_y - 11.05}] 3.115 [expr {$pair_y + 11.05}]
+
+# tails: vtail over the gate pads, sources to vss, drains to sp (xt1) and sn (xt2)
+set top [expr {$tail_y + 16.81}]
+rect metal1 [expr {[finger [lindex $tail_x 0] 6 1.29 0] - 0.48}] $top [expr {[finger [lindex $tail_x 3] 6 1.29 5] + 0.48}] [expr {$top + 0.23}]
+rect metal2 -20.2 [expr {$tail_y + 11.75}] 20.2 [expr {$tail_y + 12.25}]
+rect metal2 -20.2 [expr {$tail_y + 8.75}] 20.2 [expr {$tail_y + 9.25}]
+rect metal2 -21.3 [expr {$tail_y - 12.25}] 21.3 [expr {$tail_y - 11.75}]
+foreach x $tail_x net {sp sn sn sp} {
+    vias $x 6 1.29 [expr {$tail_y - 12}] {0 2 4 6}
+    vias $x 6 1.29 [expr {$tail_y + ($net eq "sp" ? 12 : 9)}] {1 3 5}
+}
+
+# substrate taps of the tails on one vss bar below them
+set ring [expr {$tail_y - 17.435}]
+rect metal1 -21.3 0.5 21.3 [expr {$tail_y - 17.2}]
+foreach x $tail_x {
+    for {set i -3} {$i <= 3} {incr i} {
+        mcon [expr {$x + $i * 1.2}] $ring
+    }
+}
+foreach x {-20.9 20.9} {
+    rect metal2 [expr {$x - 0.25}] 1.2 [expr {$x + 0.25}] [expr {$tail_y - 11.75}]
+    via1 $x 1.5
+}
+
+# degeneration ends
+set rs_in [expr {$rs_l / 2.0 - 0.025}]
+set rs_out [expr {$rs_l / 2.0 + 2.02}]
+rect metal1 -5.95 [expr {$rs_y + $rs_in}] 5.95 [expr {$rs_y + $rs_out}]
+rect metal1 -5.95 [expr {$rs_y - $rs_out}] 5.95 [expr {$rs_y - $rs_in}]
+
+# pair gates: pads joined over the left guard ring, xm1 up to inp and xm2 down to inn
+foreach x $pair_a {
+    rect metal1 [expr {$x - 1.25}] [expr {$pair_y - 10.39}] [expr {$x - 0.97}] [expr {$pair_y + 10.39}]
+    rect metal1 [expr {$x - 1.25}] [expr {$pair_y + 10.16}] [expr {$x + 0.415}] [expr {$pair_y + 10.39}]
+    rect metal1 [expr {$x - 1.25}] [expr {$pair_y - 10.39}] [expr {$x - 0.125}] [expr {$pair_y - 10.16}]
+    rect metal1 [expr {$x + 0.125}] [expr {$pair_y + 10.16}] [expr {$x + 0.415}] [expr {$pair_y + 19.45}]
+    via1 [expr {$x + 0.27}] [expr {$pair_y + 19.2}]
+}
+rect metal1 -1.79 [expr {$pair_y - 10.39}] -1.51 [expr {$pair_y + 10.39}]
+rect metal1 -1.79 [expr {$pair_y + 10.16}] 0.955 [expr {$pair_y + 10.39}]
+rect metal1 -1.79 [expr {$pair_y - 10.39}] 0.415 [expr {$pair_y - 10.16}]
+rect metal1 -0.955 [expr {$pair_y - 19.45}] -0.665 [expr {$pair_y - 10.16}]
+via1 -0.81 [expr {$pair_y - 19.2}]
+
+# pair drains and sources, each p-well tied to its source
+foreach x $pair_a {
+    via1 $x [expr {$pair_y + 3}]
+    vias $x 2 0.54 [expr {$pair_y - 1}] {0 2}
+    mcon [expr {$x + 1.11}] [expr {$pair_y - 1}]
+    via1 [expr {$x + 1.11}] [expr {$pair_y - 1}]
+}
+vias 0 4 0.54 [expr {$pair_y + 1}] {1 3}
+vias 0 4 0.54 [expr {$pair_y - 3}] {0 2 4}
+mcon 1.65 [expr {$pair_y - 3}]
+via1 1.65 [expr {$pair_y - 3}]
+
+# neutralisation: gates joined over the left guard ring, every strip to its output
+foreach x $neut_x {
+    rect metal1 [expr {$x - 1.67}] [expr {$pair_y - 17.89}] [expr {$x - 1.39}] [expr {$pair_y + 17.89}]
+    rect metal1 [expr {$x - 1.67}] [expr {$pair_y + 17.66}] [expr {$x + 0.865}] [expr {$pair_y + 17.89}]
+    rect metal1 [expr {$x - 1.67}] [expr {$pair_y - 17.89}] [expr {$x + 0.385}] [expr {$pair_y - 17.66}]
+}
+set x [lindex $neut_x 0]
+rect metal1 [expr {$x - 0.385}] [expr {$pair_y + 17.66}] [expr {$x - 0.095}] [expr {$pair_y + 19.45}]
+via1 [expr {$x - 0.24}] [expr {$pair_y + 19.2}]
+vias $x 4 0.48 [expr {$pair_y + 1}] {0 1 2 3 4}
+set x [lindex $neut_x 1]
+rect metal1 [expr {$x - 0.865}] [expr {$pair_y - 19.45}] [expr {$x - 0.575}] [expr {$pair_y - 17.66}]
+via1 [expr {$x - 0.72}] [expr {$pair_y - 19.2}]
+vias $x 4 0.48 [expr {$pair_y + 3}] {0 1 2 3 4}
+
+# rails of the pair row
+rect metal2 -10.4 [expr {$pair_y + 18.95}] 5.0 [expr {$pair_y + 19.45}]
+rect metal2 -1.1 [expr {$pair_y - 19.45}] 9.4 [expr {$pair_y - 18.95}]
+rect metal2 -4.8 [expr {$pair_y + 2.75}] 11.0 [expr {$pair_y + 3.25}]
+rect metal2 -10.8 [expr {$pair_y + 0.75}] 1.0 [expr {$pair_y + 1.25}]
+rect metal2 -5.9 [expr {$pair_y - 1.25}] 5.9 [expr {$pair_y - 0.75}]
+rect metal2 -1.35 [expr {$pair_y - 3.25}] 2.8 [expr {$pair_y - 2.75}]
+
+# sp and sn down to the degeneration and the tails
+foreach x {-2.4 2.4} rail [list [expr {$pair_y - 1}] [expr {$pair_y - 3}]] \
+        pad [list [expr {$rs_y + $rs_in + 1}] [expr {$rs_y - $rs_in - 1}]] tail [list [expr {$tail_y + 12}] [expr {$tail_y + 9}]] {
+    rect metal3 [expr {$x - 0.2}] $tail [expr {$x + 0.2}] $rail
+    via2 $x $rail
+    via1 $x $pad
+    via2 $x $pad
+    via2 $x $tail
+}
+
+# loads: strings straight down from vdd, dummies shorted to vdd
+for {set k 0} {$k < 6} {incr k} {
+    set x [expr {($k - 2.5) * 6.21}]
+    rect metal1 [expr {$x - 2.845}] [expr {$low_y + 4.725}] [expr {$x + 2.845}] [expr {$high_y - 4.725}]
+    rect metal1 [expr {$x - 0.5}] [expr {$high_y + 4.725}] [expr {$x + 0.5}] [expr {$rail_vdd + 0.25}]
+    via1 $x $rail_vdd
+    if {$k == 1 || $k == 4} {
+        rect metal1 [expr {$x - 0.5}] [expr {$rail_on - 0.25}] [expr {$x + 0.5}] [expr {$low_y - 4.725}]
+        via1 $x $rail_on
+    } elseif {$k == 2 || $k == 3} {
+        rect metal1 [expr {$x - 0.5}] [expr {$rail_op - 0.25}] [expr {$x + 0.5}] [expr {$low_y - 4.725}]
+        via1 $x $rail_op
+    }
+}
+foreach side {-1 1} {
+    set edge [expr {$side * 20.1}]
+    rect metal1 [expr {min($edge, $side * 17.0)}] [expr {$low_y - 6.5}] [expr {max($edge, $side * 17.0)}] [expr {$low_y - 5.0}]
+    rect metal1 [expr {$edge - 0.4}] [expr {$low_y - 6.5}] [expr {$edge + 0.4}] [expr {$rail_vdd + 0.25}]
+    via1 $edge $rail_vdd
+}
+rect metal2 -20.6 [expr {$rail_vdd - 0.5}] 25.5 [expr {$rail_vdd + 0.5}]
+rect metal2 -9.8 [expr {$rail_on - 0.25}] 23.7 [expr {$rail_on + 0.25}]
+rect metal2 -8.5 [expr {$rail_op - 0.25}] 23.7 [expr {$rail_op + 0.25}]
+
+# outputs from the pair row up to the load rails
+rect metal3 8.0 [expr {$pair_y + 3}] 8.4 $rail_on
+via2 8.2 [expr {$pair_y + 3}]
+via2 8.2 $rail_on
+rect metal3 -8.4 [expr {$pair_y + 1}] -8.0 $rail_op
+via2 -8.2 [expr {$pair_y + 1}]
+via2 -8.2 $rail_op
+
+# output short: gates over the left guard ring, n-well ring to vdd
+vias $short_x 2 0.48 $rail_op {0 2}
+vias $short_x 2 0.48 $rail_on {1}
+rect metal1 [expr {$short_x - 1.19}] [expr {$short_y - 4.435}] [expr {$short_x - 0.91}] [expr {$short_y + 4.435}]
+rect metal1 [expr {$short_x - 1.19}] [expr {$short_y + 4.205}] [expr {$short_x + 0.385}] [expr {$short_y + 4.435}]
+rect metal1 [expr {$short_x - 1.19}] [expr {$short_y - 4.435}] [expr {$short_x - 0.095}] [expr {$short_y - 4.205}]
+mcon [expr {$short_x + 1.05}] [expr {$short_y + 3}]
+via1 [expr {$short_x + 1.05}] [expr {$short_y + 3}]
+via2 [expr {$short_x + 1.05}] [expr {$short_y + 3}]
+rect metal3 [expr {$short_x + 0.85}] [expr {$short_y + 3}] [expr {$short_x + 1.25}] $rail_vdd
+via2 [expr {$short_x + 1.05}] $rail_vdd
+
+# n-well ring of the deep n-well to vdd
+set band [expr {$pair_y + 11.75}]
+rect nsubdiff -2.6 [expr {$band - 0.3}] 2.6 [expr {$band + 0.3}]
+rect nsubdiffcont -2.4 [expr {$band - 0.085}] 2.4 [expr {$band + 0.085}]
+rect locali -2.52 [expr {$band - 0.12}] 2.52 [expr {$band + 0.12}]
+for {set x -2.0} {$x <= 2.0} {set x [expr {$x + 1.0}]} {
+    mcon $x $band
+}
+rect metal1 -2.3 [expr {$band - 0.15}] 2.3 [expr {$band + 0.15}]
+via1 0 $band
+via2 0 $band
+rect metal3 -0.2 $band 0.2 $rail_vdd
+via2 0 $rail_vdd
+
+# ports
+proc pin {name layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+pin inp metal2 -10.4 [expr {$pair_y + 18.95}] -9.4 [expr {$pair_y + 19.45}]
+pin inn metal2 8.4 [expr {$pair_y - 19.45}] 9.4 [expr {$pair_y - 18.95}]
+pin outp metal2 -2 [expr {$rail_op - 0.25}] -1 [expr {$rail_op + 0.25}]
+pin outn metal2 -2 [expr {$rail_on - 0.25}] -1 [expr {$rail_on + 0.25}]
+pin rstb metal1 [expr {$short_x - 1.19}] [expr {$short_y - 1}] [expr {$short_x - 0.91}] [expr {$short_y + 1}]
+pin vtail metal1 -1 $top 1 [expr {$top + 0.23}]
+pin vdd metal2 -1 [expr {$rail_vdd - 0.5}] 1 [expr {$rail_vdd + 0.5}]
+pin vss metal1 -1 0.5 1 1.5
+
+gds write build/layout/amp_s1.gds
+quit -noprompt
