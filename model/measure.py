@@ -115,6 +115,26 @@ def two_segment_fit_error(levels, digits, residues, point_a, point_b, point_c):
     return float(np.max(np.abs(estimate - levels)) / LSB)
 
 
+def decision_thresholds(levels, digits):
+    """Input levels at which a 1.5-bit stage's digit steps, from a staircase and its digits.
+
+    Each threshold is the midpoint between the two neighbouring levels, in level order,
+    where the digit first reaches its new value: -1 to 0 for the lower one and 0 to +1
+    for the upper one. Both steps must be present.
+    """
+    levels, digits = _finite("the levels", levels), _finite("the digits", digits)
+    if levels.shape != digits.shape:
+        raise ValueError("levels and digits differ in length")
+    order = np.argsort(levels)
+    levels, digits = levels[order], digits[order]
+    lower = np.flatnonzero((digits[:-1] == -1) & (digits[1:] > -1))
+    upper = np.flatnonzero((digits[:-1] < 1) & (digits[1:] == 1))
+    if lower.size == 0 or upper.size == 0:
+        raise ValueError("the digits never step from -1 to 0 or from 0 to +1")
+    return ((levels[lower[0]] + levels[lower[0] + 1]) / 2,
+            (levels[upper[-1]] + levels[upper[-1] + 1]) / 2)
+
+
 def noise_uv(terms):
     """Root-sum-square of independent input-referred noise terms, all in uV rms."""
     values = _finite("the noise terms", list(terms.values()))

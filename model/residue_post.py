@@ -44,6 +44,7 @@ def main(folder):
     digits = np.array([int(up[c]) - int(down[c]) for c in LEVEL_CYCLES])
     residues = np.array([out[c] for c in LEVEL_CYCLES])
     error = measure.two_segment_fit_error(levels, digits, residues, point_a, point_b, point_c)
+    threshold_down, threshold_up = measure.decision_thresholds(levels, digits)
 
     report({
         "fit_error_lsb": f"{error:.4f}",
@@ -53,6 +54,8 @@ def main(folder):
         "stage_gain": f"{(point_b - point_c) / 0.25:.4f}",
         "codes_up": int(np.sum(digits == 1)),
         "codes_down": int(np.sum(digits == -1)),
+        "threshold_up_mv": f"{threshold_up * 1e3:.1f}",
+        "threshold_down_mv": f"{threshold_down * 1e3:.1f}",
     })
     return 0
 

@@ -164,3 +164,20 @@ def test_mismatch_table_refuses_unfinished_sample(tmp_path):
     (tmp_path / "spec" / "converter" / "tt_sample_1").mkdir(parents=True)
     with pytest.raises(ValueError):
         mismatch_table.table(tmp_path)
+
+
+def test_decision_thresholds_of_a_staircase():
+    levels = np.linspace(-0.5, 0.5, 65)
+    digits = np.where(levels > 0.13, 1, np.where(levels < -0.12, -1, 0))
+    lower, upper = measure.decision_thresholds(levels, digits)
+    assert abs(lower + 0.1172) < 1e-3 and abs(upper - 0.1328) < 1e-3
+    # the same staircase given in falling order
+    assert measure.decision_thresholds(levels[::-1], digits[::-1]) == (lower, upper)
+
+
+def test_decision_thresholds_refuse_missing_step():
+    levels = np.linspace(-0.5, 0.5, 65)
+    with pytest.raises(ValueError):
+        measure.decision_thresholds(levels, np.where(levels > 0.13, 1, 0))
+    with pytest.raises(ValueError):
+        measure.decision_thresholds(levels, np.zeros(64))
