@@ -53,7 +53,9 @@ def main(folder):
     sources["ibias"] = (log["v_ibias"], -20e-6)
     power = measure.average_power_mw(sources)
 
-    mos = netlist.mos_count(folder / "run.sp", folder / "cells.spice")
+    # transistors as designed: drawn cells come extracted into the run, finger by finger,
+    # so the leaves are counted from their schematics
+    mos = netlist.mos_count(folder / "run.sp", *sorted(Path("spice").glob("*.sp")))
 
     if cals.size == 0:
         raise ValueError("the trace holds no calibration parameters")
