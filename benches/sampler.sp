@@ -216,8 +216,10 @@ let target = vector(3)
 let target[0] = 0.250
 let target[1] = 0.125
 let target[2] = -0.125
+* steered points against the held ratio, the gain figure signed as its worst point
 let steer1 = vector(3)
 let steererr1 = 0
+let steergain1 = 0
 let k = 0
 repeat 3
   let iamp = floor(((k + 5) * 8n + 8.0n) / step + 0.5)
@@ -225,6 +227,10 @@ repeat 3
   let e = abs(top[iamp] / heldratio1 + target[k]) * 1000
   if e > steererr1
     let steererr1 = e
+  end
+  let g = (top[iamp] / (-target[k] * heldratio1) - 1) * 100
+  if abs(g) > abs(steergain1)
+    let steergain1 = g
   end
   if abs(bot[iamp]) > short1
     let short1 = abs(bot[iamp])
@@ -262,6 +268,7 @@ let ratio2 = -mean(sv2 * st2) / mean(sv2 * sv2)
 let worst2 = vecmax(abs(st2 + ratio2 * sv2)) / ratio2 * 1000
 let steer2 = vector(3)
 let steererr2 = 0
+let steergain2 = 0
 let k = 0
 repeat 3
   let iamp = floor(((k + 7) * 8n + 12.0n) / step + 0.5)
@@ -269,6 +276,10 @@ repeat 3
   let e = abs(top2[iamp] / ratio2 + target[k]) * 1000
   if e > steererr2
     let steererr2 = e
+  end
+  let g = (top2[iamp] / (-target[k] * ratio2) - 1) * 100
+  if abs(g) > abs(steergain2)
+    let steergain2 = g
   end
   if abs(bot2[iamp]) > short2
     let short2 = abs(bot2[iamp])
@@ -299,6 +310,7 @@ echo s1_steer_a_mv = $&s1a
 echo s1_steer_b_mv = $&s1b
 echo s1_steer_c_mv = $&s1c
 echo s1_steer_error_mv = $&steererr1
+echo s1_steer_gain_pct = $&steergain1
 echo s1_short_mv = $&short1
 echo s2_ratio = $&ratio2
 echo s2_error_mv = $&worst2
@@ -306,6 +318,7 @@ echo s2_steer_a_mv = $&s2a
 echo s2_steer_b_mv = $&s2b
 echo s2_steer_c_mv = $&s2c
 echo s2_steer_error_mv = $&steererr2
+echo s2_steer_gain_pct = $&steergain2
 echo s2_short_mv = $&short2
 .endc
 .end

@@ -47,21 +47,26 @@ xshortp botp sh_b botn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8
 
 * steering gates, ph high and the line low
 * Each gate takes ph as its supply, so a line held through the amplify phase never meets the short.
-xgap ga sa_n ph vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two 4 um gates in about 50 ps
-xgan ga sa_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ pull-down
-xgao ga ph_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ pull-down outside ph
-xgbp gb sb_n ph vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two 4 um gates in about 50 ps
-xgbn gb sb_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ pull-down
-xgbo gb ph_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ pull-down outside ph
-xgcp gc sc_n ph vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two 4 um gates in about 50 ps
-xgcn gc sc_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ pull-down
-xgco gc ph_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ pull-down outside ph
+xgap ga sa_n ph vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two switch gates, 40 fF
+xgan ga sa_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pull-down
+xgao ga ph_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ pull-down outside ph
+xgbp gb sb_n ph vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xgap
+xgbn gb sb_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pull-down
+xgbo gb ph_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xgao
+xgcp gc sc_n ph vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xgap
+xgcn gc sc_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pull-down
+xgco gc ph_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as xgao
 
-* steering switches: a to vcal2/vcal0, b to vcal1/vcal0, c to vcal0/vcal1
-xap botp ga vcal2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ about 300 ohm at 0.55 V at ss_cold, 0.15 ns on 0.48 pF
-xan botn ga vcal0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xap
-xbp botp gb vcal1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xap
-xbn botn gb vcal0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xap
-xcp botp gc vcal0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xap
-xcn botn gc vcal1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xap
+* steering paths: a to vcal2/vcal0, b to vcal1/vcal0, c to vcal0/vcal1
+* The top-plate switches kick both bottom plates as they open, and any difference between the two
+* sides' resistance turns that kick into a gain error. A poly resistor carries most of each side's
+* path, and each switch is sized for the overdrive at its own level.
+xrsp botp stp vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ 200 ohm, two thirds of the path
+xrsn botn stn vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ as xrsp
+xap stp ga vcal2 vss sky130_fd_pr__nfet_01v8_lvt w=11.7 l=0.15 as=3.393 ad=3.393 ps=23.98 pd=23.98 $ 1.3 times the vcal0 width, for the lower overdrive at 0.55 V
+xan stn ga vcal0 vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58 $ about 100 ohm at 0.3 V, lvt for less spread with level
+xbp stp gb vcal1 vss sky130_fd_pr__nfet_01v8_lvt w=10.5 l=0.15 as=3.045 ad=3.045 ps=21.58 pd=21.58 $ 1.17 times the vcal0 width, for 0.425 V
+xbn stn gb vcal0 vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58 $ as xan
+xcp stp gc vcal0 vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58 $ as xan
+xcn stn gc vcal1 vss sky130_fd_pr__nfet_01v8_lvt w=10.5 l=0.15 as=3.045 ad=3.045 ps=21.58 pd=21.58 $ as xbp
 .ends sampler_s1
