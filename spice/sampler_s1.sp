@@ -61,8 +61,8 @@ xgco gc ph_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 
 * The top-plate switches kick both bottom plates as they open, and any difference between the two
 * sides' resistance turns that kick into a gain error. A poly resistor carries most of each side's
 * path, and each switch is sized for the overdrive at its own level.
-xrsp botp stp vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ 200 ohm, two thirds of the path
-xrsn botn stn vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ as xrsp
+xrsp botp stp vss sky130_fd_pr__res_high_po w=2.85 l=0.55 $ 205 ohm, two thirds of the path
+xrsn botn stn vss sky130_fd_pr__res_high_po w=2.85 l=0.55 $ as xrsp
 xap stp ga vcal2 vss sky130_fd_pr__nfet_01v8_lvt w=11.7 l=0.15 as=3.393 ad=3.393 ps=23.98 pd=23.98 $ 1.3 times the vcal0 width, for the lower overdrive at 0.55 V
 xan stn ga vcal0 vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58 $ about 100 ohm at 0.3 V, lvt for less spread with level
 xbp stp gb vcal1 vss sky130_fd_pr__nfet_01v8_lvt w=10.5 l=0.15 as=3.045 ad=3.045 ps=21.58 pd=21.58 $ 1.17 times the vcal0 width, for 0.425 V
