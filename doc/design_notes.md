@@ -18,13 +18,36 @@ switches to vtop were widened (stage 1 from 24 to 36 um, stage 2 from 16 to 24 u
 sample after steering still reads 0.79 mV off at ss_cold (sampler bench, s2_error_mv). In the
 converter that sample is point a1 passing through stage 2.
 
-**Steered samples read high (open).** Against normal samples, steered ones read high by 0.22%,
+**Steered samples read high.** Against normal samples, steered ones read high by 0.22%,
 0.29% and 0.55% in stage 1 and 0.48%, 1.05% and 0.89% in stage 2 (sampler bench at tt,
-ss_cold, ff_hot). With ideal top-plate switches the error vanishes (0.04 mV), so the top-plate
-switch is the cause; the likely path is its channel charge coupling through Cs into the
-voltage-dependent bottom-plate capacitance. Removing junction areas, adding dummies and
-resizing the steering switches did not help. Calibration takes each stage's gain from b - c,
-so the gains it sees are high by that share.
+ss_cold, ff_hot). The top-plate switches kick both bottom plates up by about 0.1 V as they
+open, and the two NMOS steering switches of a point differ in resistance with their level
+(0.55 V against 0.3 V: 1.46 times at tt, 1.80 at ss_cold, 1.29 at ff_hot). The two bottom
+plates then recover at different rates while the top plates are still being sealed. Scratch
+runs at tt showed it: ideal equal resistors in place of the switches removed the
+level-dependent part (stage 1 -0.14 to -0.10%, stage 2 +0.18 to +0.22%), ideal resistors
+graded like the switches brought it back (+0.20 to +0.24% and +0.46 to +0.49%), and moving
+the ideal levels up to a 0.93 V common mode changed nothing. Each side now reaches its three
+steering switches through one res_high_po that carries two thirds of the path (205 ohm in
+stage 1, 280 ohm in stage 2), and the lvt switches are graded in width with their level (9,
+10.5 and 11.7 um for vcal0, vcal1 and vcal2 in stage 1; 7, 8.1 and 9.1 um in stage 2). No MOS
+was added. The worst point now reads -0.12%, -0.10% and -0.22% in stage 1 and +0.22%, +0.21%
+and +0.27% in stage 2 (sampler bench at tt, ss_cold, ff_hot), short of the 0.1% aimed for,
+and the residue bench's fit error fell from 0.67 to 0.44 LSB at ss_cold.
+
+What is left comes from the top plates' common mode in the hold phase, which differs between
+steered and pixel samples (about +70 mV in stage 1 and -80 mV in stage 2 at tt) and acts on
+the top-plate switches' voltage-dependent capacitance (-1.35 to -2.4% per volt). Coupling
+capacitors on the clock edges of one kind of sample (26 fF from the steering gates to the
+stage-1 bottom plates, 30 fF from ck to the stage-2 bottom plates) brought the sampler bench
+within 0.08% at every corner, but the residue bench then missed its row at ss_cold (1.28 LSB,
+point a 1.5% low), because the amplifier's gain also moves with its input common mode (amp_s1
++0.5% and amp_s2 -3.1% per 100 mV at ss_cold), which the sampler bench's capacitor stand-in
+for the amplifier does not have. The trims were left out. Bottom-plate capacitors driven by
+the early phase, sharper phase edges, a delayed top-plate switch, no differential top switch,
+regular-threshold top switches (failed at ss_cold), a capacitor between the bottom plates and
+resized shorts were tried and dropped. The generator's res_high_po at l = 0.5 leaves a sliver
+that Magic flags, so the stage-1 resistor is l = 0.55.
 
 **Sampling instant ahead of the clock midpoint.** The top-plate PMOS opens while its gate is
 still low, about 100 ps before ph1e crosses mid-supply, and the bottom plate lags the pin by
@@ -261,6 +284,13 @@ real margin.
 on an odd grid, so the core holds 3 more dummies. The plan is symmetric under a half turn with
 the sides swapped, and every capacitor's centroid is the array's centre. Dummies have both
 plates tied to vss, and LVS drops them as shorted devices.
+
+**Sampler.** The drawn sampler_s1 (2194.5 um2) puts 16 fF of wiring on each top plate, 6.4 fF
+of it to the other top plate inside the interleaved differential switch, and 11 fF on each
+bootstrapped gate. Extracted, it reads a ratio of 0.6463 against 0.6553 on the schematic at
+tt, 1.48 V of gate drive against 1.59 V, and 41 ps of bottom-plate lag against 35 ps (sampler
+bench). Two LVS shorts were met while drawing it: a gate via under a strip stub that ran past
+it, and sources tied to their well rings with no metal to the supply.
 
 ## Switch overdrive at ss, 1.7 V, -20 C
 
