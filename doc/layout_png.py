@@ -19,6 +19,7 @@ LAYERS = [
     (70, 20, 0x00C0C0, False),  # metal3
     (89, 44, 0xFF8000, True),   # capm
     (71, 20, 0x906000, False),  # metal4
+    (72, 20, 0x2080A0, True),   # metal5
 ]
 
 
