@@ -22,8 +22,10 @@ build/adc_cosim.vvp: benches/adc_cosim.sv rtl/adc_logic.sv rtl/slope_rom.svh
 # stage-1 leaves, drawn by their Magic scripts from the kit's device generators
 layout: $(LAYOUTS)
 
+# A Tcl error stops Magic before its gds write and still exits 0, so the old file goes first.
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; exit 1; }
 
