@@ -279,11 +279,32 @@ added capacitor). The layout meets the row, but a redraw near the latch or anoth
 can flip it. Less latch offset leaking through the input pairs at high common mode would give
 real margin.
 
-**Stage-1 capacitor array.** Cs of both sides and the four DAC halves of 3 units sit in a 7 by
-9 core of unit capacitors inside a ring of 36 dummies. A half of 3 units can be centred only
-on an odd grid, so the core holds 3 more dummies. The plan is symmetric under a half turn with
-the sides swapped, and every capacitor's centroid is the array's centre. Dummies have both
-plates tied to vss, and LVS drops them as shorted devices.
+**Stage-1 capacitor array.** The first array (Cs and the four halves interleaved in a 7 by 9
+core inside a ring of 36 dummies) ran topp and topn tracks side by side between rows, 36 fF
+apart, which cost about a tenth of Cs/Ct (stage gain 1.875 against 1.995 at ss_cold, residue
+bench with the extracted array and the other cells schematic). With the tracks of one plate
+sharing each gap, the coupling fell to 13 fF, but the halves' couplings to the top plates were
+neither equal nor an eighth of Cs's: the upper decision stepped 0.2% and the lower one 0.6%
+too far, and the calibration, whose points all have d = 0, never sees the DAC. Every d = -1
+level read +0.38 to +0.45 LSB and every d = +1 level -0.02 to -0.11 LSB off the fit at ss_cold.
+
+The array is now built from identical tiles. Each unit's metal3 plate is widened to a 0.4 um
+slit from its neighbour, a metal4 ring of its own bottom plate surrounds the top plate and
+covers the slit, and the top plate rises through via4 to one metal5 track per row, so a top
+plate sees only its own bottom plate and its own row's track. Each row holds one side only
+(p rows +1, +2 and -3, n rows -1, -2 and +3, ten units and a centre dummy each, dummy rows at
+0 and +-4, dummy columns at +-6), each half has exactly one unit in each row of its side and
+Cs has eight, so a row adds to a half exactly an eighth of what it adds to Cs. The array and
+its buses are drawn twice, the second copy turned half a turn, and every p net's parasitics
+equal its n twin's to 0.001 fF. Each half's effective capacitance is within 0.01% of an
+eighth of Cs (unit of 21.91 fF from an ngspice ac run), topp-topn is 3.1 fF, the d = +-1
+levels sit within 0.03 LSB of the d = 0 trend, and the stage gain is 1.921 against 1.950 on
+the schematic (residue bench at ss_cold, extracted array, the other cells schematic). The
+remaining loss is 18.4 fF from each top plate to vss. Magic flagged via4 over the generator's
+top-plate contacts (MiM cap contact width) where KLayout did not; the generator now runs with
+a larger contact cover and via4 lands off the contacts. A Tcl error once stopped Magic before
+its gds write while it still exited 0, so the old GDS was judged; the layout rule now removes
+the old file first.
 
 **Sampler.** The drawn sampler_s1 (2194.5 um2) puts 16 fF of wiring on each top plate, 6.4 fF
 of it to the other top plate inside the interleaved differential switch, and 11 fF on each
