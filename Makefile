@@ -1,6 +1,7 @@
 # Incaline: build, run the converter, test and sign off
 SHELL := /bin/bash
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps rtl layout converter crossings mismatch plot test pytest signoff pending clean
