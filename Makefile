@@ -2,9 +2,10 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl layout converter crossings mismatch plot test pytest signoff pending clean
+.PHONY: all deps rtl layout pictures converter crossings mismatch plot test pytest signoff pending clean
 
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -29,6 +30,12 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; exit 1; }
+
+# pictures of the drawn leaves for the documents, from their GDS (KLayout's Python)
+pictures: layout
+	for gds in $(LAYOUTS); do \
+	  $(PYTHON_EXE) doc/layout_png.py $$gds doc/$$(basename $$gds .gds)_layout.png || exit 1; \
+	done
 
 # the converter at the typical corner, and its plot of DOUT against ideal codes
 converter: deps rtl
