@@ -326,7 +326,7 @@ benches' scratch runs) or by hand where noted.
 | stage-1 short, nfet_01v8_lvt side | 0.3 to 0.55 V | 0.41 V or more |
 | stage-1 short, pfet_01v8_lvt side | 0.9 to 1.6 V | 0.20 to 1.03 V |
 | stage-1 short, both sides | 0.75 to 0.85 V | 0.14 V, under the rule; the short settles at 0.9 V, where it has 0.20 V |
-| steering, nfet_01v8 | 0.55, 0.425, 0.30 V | 0.28, 0.42, 0.57 V |
+| steering, nfet_01v8 (before the lvt switches and the series resistor) | 0.55, 0.425, 0.30 V | 0.28, 0.42, 0.57 V; the lvt switches now in place have more, not measured again |
 | stage 2 to 6 input, CMOS lvt | 0.85 V | 0.144 V, under the rule; at ss_cold the amplifier output spans about 0.9 to 1.4 V |
 | stage 2 to 6 input, CMOS lvt | 0.9 to 1.65 V | 0.20 to 1.09 V |
 | stage 2 to 6 short | 1.15 V normal, 0.3 to 0.55 V steered | 0.49 V, 0.41 V or more |
