@@ -1,12 +1,9 @@
 # comparator: StrongARM latch from the kit's device generators
 
-# Every device is split into nf=1 units with guard rings and a gate contact on one side
-# only, abutted in rows. Wires leave a row on metal1 (gates) and metal2 (sources and
-# drains) to metal3 tracks between the rows, and metal4 spines join a net's tracks. The
-# latch inverters are columns: each nmos unit sits under a pmos unit of the same
-# inverter and shares straight gate and drain wires with it. The cell is
-# mirror-symmetric about x = 0 with the p-side nets on the left, and the pairs are
-# cross-quads.
+# The cell is its own mirror image about x = 0, with latchp, sump and outp on the left,
+# except where the input, threshold, summing and latch nets cross over at the centre. A few
+# hundredths of a femtofarad more on one latch or summing node than on its twin gave
+# millivolts of offset, so each crossing is drawn to load its two nets alike.
 
 load comparator
 
@@ -20,396 +17,312 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# vias with their metal pads
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+# a shape and its mirror image
+proc both {layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [expr {-$x1}] $y1 [expr {-$x2}] $y2
 }
 
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+proc hwire {layer y x1 x2 {half 0.1}} {
+    both $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+proc vwire {layer x y1 y2 {half 0.1}} {
+    both $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
-proc mcon {x y} {
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
-}
-
-proc track {y x1 x2} {
-    rect m3 $x1 [expr {$y - 0.19}] $x2 [expr {$y + 0.19}]
-}
-
-proc spine {x low high args} {
-    rect m4 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
-    foreach y $args {
-        via3 $x $y
+# vias with their metal pads, at x y and -x y, or at x y alone
+proc via1 {x y {mirror 1}} {
+    foreach side [expr {$mirror ? {-1 1} : {1}}] {
+        set xs [expr {$side * $x}]
+        rect m1 [expr {$xs - 0.13}] [expr {$y - 0.16}] [expr {$xs + 0.13}] [expr {$y + 0.16}]
+        rect m2 [expr {$xs - 0.13}] [expr {$y - 0.16}] [expr {$xs + 0.13}] [expr {$y + 0.16}]
+        rect via1 [expr {$xs - 0.13}] [expr {$y - 0.13}] [expr {$xs + 0.13}] [expr {$y + 0.13}]
     }
 }
 
-# metal1 gate wire to a via stack on a track
-proc gatestub {x from to} {
-    rect m1 [expr {$x - 0.145}] $from [expr {$x + 0.145}] $to
-    via1 $x $to
-    via2 $x $to
-}
-
-# metal2 strip wire to a track
-proc stripstub {x from to} {
-    rect m2 [expr {$x - 0.1}] $from [expr {$x + 0.1}] $to
-    via2 $x $to
-}
-
-# side branch of a gate wire, so that its via stack clears the drain wire
-proc branch {x y xstack} {
-    rect m1 $x [expr {$y - 0.145}] $xstack [expr {$y + 0.145}]
-    via1 $xstack $y
-    via2 $xstack $y
-}
-
-# unit geometry: width, height, gate contact offset and the shift of the device from the
-# cell centre, all for one gate contact
-proc geometry {model w l} {
-    set width [expr {$l + 1.43}]
-    if {[string match p* $model]} {
-        return [list $width [expr {$w + 1.31}] [expr {$w / 2.0 + 0.32}] 0.18]
+proc via2 {x y {mirror 1}} {
+    foreach side [expr {$mirror ? {-1 1} : {1}}] {
+        set xs [expr {$side * $x}]
+        rect m2 [expr {$xs - 0.14}] [expr {$y - 0.19}] [expr {$xs + 0.14}] [expr {$y + 0.19}]
+        rect m3 [expr {$xs - 0.19}] [expr {$y - 0.19}] [expr {$xs + 0.19}] [expr {$y + 0.19}]
+        rect via2 [expr {$xs - 0.14}] [expr {$y - 0.14}] [expr {$xs + 0.14}] [expr {$y + 0.14}]
     }
-    return [list $width [expr {$w + 1.26}] [expr {$w / 2.0 + 0.275}] 0.155]
 }
 
-# a unit with its device centred at x y and its gate contact on side gdir
-proc place {name model w l x y gdir} {
-    lassign [geometry $model $w $l] width height padoffset shift
-    set bottom [expr {$y + $gdir * $shift - $height / 2.0}]
-    box [um [expr {$x - $width / 2.0}]] [um $bottom] [um [expr {$x - $width / 2.0}]] [um $bottom]
-    if {$gdir > 0} {
-        magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 guard 1 botc 0
+proc via3 {x y {mirror 1}} {
+    foreach side [expr {$mirror ? {-1 1} : {1}}] {
+        set xs [expr {$side * $x}]
+        rect m3 [expr {$xs - 0.19}] [expr {$y - 0.19}] [expr {$xs + 0.19}] [expr {$y + 0.19}]
+        rect m4 [expr {$xs - 0.2}] [expr {$y - 0.2}] [expr {$xs + 0.2}] [expr {$y + 0.2}]
+        rect via3 [expr {$xs - 0.16}] [expr {$y - 0.16}] [expr {$xs + 0.16}] [expr {$y + 0.16}]
+    }
+}
+
+proc mcon {x y {mirror 1}} {
+    foreach side [expr {$mirror ? {-1 1} : {1}}] {
+        set xs [expr {$side * $x}]
+        rect li [expr {$xs - 0.085}] [expr {$y - 0.085}] [expr {$xs + 0.085}] [expr {$y + 0.085}]
+        rect mcon [expr {$xs - 0.085}] [expr {$y - 0.085}] [expr {$xs + 0.085}] [expr {$y + 0.085}]
+        rect m1 [expr {$xs - 0.115}] [expr {$y - 0.145}] [expr {$xs + 0.115}] [expr {$y + 0.145}]
+    }
+}
+
+# A generated device with its diffusion centred at x y and its gate contacts on the top
+# (side 1), the bottom (side -1) or neither (side 0). Source and drain strips sit at the
+# finger pitch l + 0.29 from the diffusion's ends, and the gate contacts 0.275 (nmos) or
+# 0.32 (pmos) out from its edge.
+proc device {name model w l nf x y side args} {
+    set width [expr {$nf * ($l + 0.29) + 0.29}]
+    set pmos [string match p* $model]
+    set left [expr {$x - $width / 2.0 - ($pmos ? 0.18 : 0.0)}]
+    if {$side < 0} {
+        set below [expr {$pmos ? 0.5 : 0.44}]
+        set contacts {topc 0 botc 1}
     } else {
-        magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 guard 1 topc 0
+        set below [expr {$pmos ? 0.31 : 0.13}]
+        set contacts [expr {$side > 0 ? {topc 1 botc 0} : {topc 0 botc 0}}]
     }
-}
-
-# source or drain strip to the unit's own guard ring on li
-proc tie {model w l x y side} {
-    lassign [geometry $model $w $l] width
-    rect li [expr {$x + $side * ($width / 2.0 + 0.085)}] [expr {$y - $w / 2.0 - 0.02}] \
-        [expr {$x + $side * ($l / 2.0 + 0.06)}] [expr {$y + $w / 2.0 + 0.02}]
-}
-
-# One unit. The gate goes to track gate (or "-" for a wire drawn apart); the source strip
-# on side "side" goes to the ring or to a track, leaving on side sdir; the drain strip
-# opposite leaves on side ddir to a track (or "-", a via1 only).
-proc mos {name model w l x y gdir gate side source sdir drain ddir} {
-    place $name $model $w $l $x $y $gdir
-    lassign [geometry $model $w $l] width height padoffset
-    set ypad [expr {$y + $gdir * $padoffset}]
-    if {$gate ne "-"} {
-        gatestub $x $ypad $gate
-    }
-    set offset [expr {$l / 2.0 + 0.145}]
-    if {$source eq "ring"} {
-        tie $model $w $l $x $y $side
-    } else {
-        set ystrip [expr {$y + $sdir * ($w / 2.0 - 0.16)}]
-        via1 [expr {$x + $side * $offset}] $ystrip
-        stripstub [expr {$x + $side * $offset}] $ystrip $source
-    }
-    set ystrip [expr {$y + $ddir * ($w / 2.0 - 0.16)}]
-    via1 [expr {$x - $side * $offset}] $ystrip
-    if {$drain ne "-"} {
-        stripstub [expr {$x - $side * $offset}] $ystrip $drain
-    }
-}
-
-# dummy: gate, source and drain all on the guard ring (vss)
-proc dummy {name model w l x y gdir} {
-    place $name $model $w $l $x $y $gdir
-    lassign [geometry $model $w $l] width height padoffset shift
-    tie $model $w $l $x $y -1
-    tie $model $w $l $x $y 1
-    rect li [expr {$x - 0.165}] [expr {$y + $gdir * ($w / 2.0 + 0.19)}] \
-        [expr {$x + 0.165}] [expr {$y + $gdir * ($shift + $height / 2.0 + 0.085)}]
-    # gate contact grown to the metal1 minimum area
-    rect m1 [expr {$x - 0.145}] [expr {$y + $gdir * ($padoffset - 0.115)}] \
-        [expr {$x + 0.145}] [expr {$y + $gdir * ($padoffset + 0.245)}]
-}
-
-# guard ring to a supply strap
-proc ear {xring y xstrap} {
-    mcon $xring $y
-    rect m1 $xring [expr {$y - 0.145}] $xstrap [expr {$y + 0.145}]
-}
-
-# gate wire between the pads at ylow and yhigh, run at xj to keep it clear of the drain
-# wire beside the pads
-proc jog {x xj ylow yhigh} {
-    rect m1 $x [expr {$ylow - 0.115}] $xj [expr {$ylow + 0.115}]
-    rect m1 [expr {$xj - 0.145}] $ylow [expr {$xj + 0.145}] $yhigh
-    rect m1 $x [expr {$yhigh - 0.115}] $xj [expr {$yhigh + 0.115}]
-}
-
-# A net leaves the left half of the channel on track yleft and continues on the right
-# half on track yright, crossing over at the centre on metal4 or metal2; hand puts the
-# step between the tracks left (1) or right (-1) of the centre. Apart from these few
-# square microns the right half of the cell is the mirror image of the left.
-proc cross4 {yleft yright hand} {
-    via3 -0.55 $yleft
-    via3 0.55 $yright
-    set y [expr {$hand > 0 ? $yright : $yleft}]
-    set x [expr {-0.55 * $hand}]
-    rect m4 [expr {$x - 0.2}] $yleft [expr {$x + 0.2}] $yright
-    rect m4 -0.75 [expr {$y - 0.2}] 0.75 [expr {$y + 0.2}]
-}
-
-proc cross2 {yleft yright hand} {
-    via2 -0.15 $yleft
-    via2 0.15 $yright
-    set y [expr {$hand > 0 ? $yright : $yleft}]
-    set x [expr {-0.15 * $hand}]
-    rect m2 [expr {$x - 0.14}] $yleft [expr {$x + 0.14}] $yright
-    rect m2 -0.29 [expr {$y - 0.19}] 0.29 [expr {$y + 0.19}]
-}
-
-# Tracks ya and yb swap nets at the centre: the net on the left of ya continues on the
-# right of yb, and the net on the left of yb on the right of ya. The x arguments are the
-# outer ends of the four half tracks.
-proc swapover {ya yb hand layer xal xar xbl xbr} {
-    if {$layer > 0} {
-        set near 0.55
-        set far 0.15
-        cross4 $ya $yb $hand
-        cross2 $yb $ya $hand
-    } else {
-        set near 0.15
-        set far 0.55
-        cross2 $ya $yb $hand
-        cross4 $yb $ya $hand
-    }
-    track $ya $xal [expr {-$near}]
-    track $ya $far $xar
-    track $yb $xbl [expr {-$far}]
-    track $yb $near $xbr
+    set bottom [expr {$y - $w / 2.0 - $below}]
+    box [um $left] [um $bottom] [um $left] [um $bottom]
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf guard 0 {*}$contacts {*}$args
 }
 
 set nlvt nfet_01v8_lvt
 set n nfet_01v8
 set p pfet_01v8
 
-# Rows, and the tracks between them. The latch and summing-node tracks swap sides at the
-# centre of their channels, no other net runs within 2 um of these crossovers, and the
-# two crossovers of a pair of nets put opposite nets on metal4: a few hundredths of a
-# femtofarad more on one latch node gave millivolts of offset.
-set yt 0.0
-set ya 7.1
-set yb 13.1
-set ye 17.2
-set yc 24.6
-set yd 31.0
-set yf 38.4
+# Row centres and the levels of the channels between them
+set ytail 0.0
+set yin1 2.2
+set ylo [expr {$yin1 + 0.775}]
+set yhi [expr {$ylo + 1.7}]
+set yin2 [expr {$yhi + 0.775}]
+set ylat1 [expr {$yin2 + 4.65}]
+set ylow [expr {$ylat1 + 1.025}]
+set yup [expr {$ylow + 0.84}]
+set ylat2 [expr {$yup + 1.025}]
+set yres [expr {$ylat2 + 1.9}]
+set yreslat [expr {$ylat2 + 1.265}]
 
-set clkt [expr {$yt - 2.3}]
-set tailt [expr {$yt + 1.7}]
-set inpa 2.9
-set thna 3.9
-set thpa 4.9
-set inna 5.9
-set taila [expr {$ya + 1.0}]
-set drainsa [expr {$ya + 2.0}]
-set spinesa [expr {$ya + 3.0}]
-set sumb [expr {$ya + 4.0}]
-set tailb [expr {$ya + 5.0}]
-set inb [expr {$yb + 1.2}]
-set thb [expr {$yb + 2.2}]
-set sume [expr {$ye + 1.4}]
-set clke [expr {$yc - 5.2}]
-set gatee [expr {$yc - 2.8}]
-set draine [expr {$yc - 2.0}]
-set sumc [expr {$yc + 1.4}]
-set spinesd [expr {$yc + 2.7}]
-set outgate [expr {$yc + 3.2}]
-set sourcesd [expr {$yc + 3.7}]
-set drainf [expr {$yd + 2.0}]
-set gatef [expr {$yd + 2.8}]
-set clkf [expr {$yd + 5.2}]
-set youtp [expr {$yd + 2.5}]
+set yclkt [expr {$ytail - 1.275}]
+set ytap [expr {$ytail - 1.85}]
+set ybar1 [expr {$yin1 - 0.74}]
+set yexit [expr {$ylo + 0.42}]
+set ylink [expr {$ylo + 0.5}]
+set yth [expr {$ylo + 0.85}]
+set ycross [expr {$ylo + 1.25}]
+set yacross [expr {$ylo + 1.255}]
+set yback [expr {$ylo + 1.63}]
+set ybar2 [expr {$yin2 + 0.74}]
+set ysumn [expr {$yin2 + 3.05}]
+set ysump [expr {$yin2 + 2.4}]
+set ymid [expr {$ylow + 0.42}]
+set yclk [expr {$yres + 0.82}]
+set yvdd [expr {$yres + 1.35}]
+set youtn [expr {$ylat1 - 2.445}]
 
-# tail, gates down to clk
-mos xtail_l $n 2 0.15 -0.79 $yt -1 $clkt -1 ring 0 $tailt 1
-mos xtail_r $n 2 0.15 0.79 $yt -1 $clkt 1 ring 0 $tailt 1
-track $clkt -6.8 6.8
-track $tailt -0.57 0.57
+# tail: two halves sharing the tail strip, gates down to clk
+device xtail_l $n 2 0.15 1 -0.22 $ytail -1 viagate 0
+device xtail_r $n 2 0.15 1 0.22 $ytail -1 viagate 0
+rect poly -0.2 [expr {$yclkt - 0.165}] 0.2 [expr {$yclkt + 0.165}]
+rect li -0.85 [expr {$yclkt - 0.085}] 0.85 [expr {$yclkt + 0.085}]
+mcon 0.85 $yclkt
+hwire m1 $yclkt 0.85 4.4 0.115
+vwire m1 0.44 $ytap [expr {$ytail - 1.0}] 0.115
+rect m1 -0.115 [expr {$ytail + 1.0}] 0.115 [expr {$ybar1 - 0.1}]
 
-# Input quad, lower row: gates down, sources and drains up. The threshold tracks lie
-# between the two input tracks, so thn and thp see the same neighbours, and no summing
-# node runs near them: charge coupled onto the threshold nodes stays there.
-mos xthp_a $nlvt 1 0.3 -2.595 $ya -1 $thpa -1 $taila 1 $drainsa 1
-mos xinn_a $nlvt 1 0.3 -0.865 $ya -1 $inna -1 $taila 1 $drainsa 1
-mos xinp_a $nlvt 1 0.3 0.865 $ya -1 $inpa 1 $taila 1 $drainsa 1
-mos xthn_a $nlvt 1 0.3 2.595 $ya -1 $thna 1 $taila 1 $drainsa 1
-dummy xdummy_al $nlvt 1 0.3 -4.325 $ya -1
-dummy xdummy_ar $nlvt 1 0.3 4.325 $ya -1
-track $inna -0.865 3.7
-track $thpa -2.595 4.5
-track $thna -4.5 2.595
-track $inpa -3.7 0.865
+# substrate ties: a row under the tail and a column beside each input row
+rect psd -2.65 [expr {$ytap - 0.2}] 2.65 [expr {$ytap + 0.2}]
+rect psc -2.5 [expr {$ytap - 0.085}] 2.5 [expr {$ytap + 0.085}]
+rect li -2.6 [expr {$ytap - 0.17}] 2.6 [expr {$ytap + 0.17}]
+rect mcon -2.2 [expr {$ytap - 0.085}] 2.2 [expr {$ytap + 0.085}]
+rect m1 -2.3 [expr {$ytap - 0.15}] 2.3 [expr {$ytap + 0.15}]
+both psd -2.65 $ytap -2.25 [expr {$youtn + 0.35}]
+both psc -2.535 $ytap -2.365 [expr {$youtn + 0.2}]
+both li -2.62 $ytap -2.28 [expr {$youtn + 0.3}]
 
-# input quad, upper row: gates up, sources and drains down
-mos xthn_b $nlvt 1 0.3 -2.595 $yb 1 $thb -1 $tailb -1 $sumb -1
-mos xinp_b $nlvt 1 0.3 -0.865 $yb 1 $inb -1 $tailb -1 $sumb -1
-mos xinn_b $nlvt 1 0.3 0.865 $yb 1 $inb 1 $tailb -1 $sumb -1
-mos xthp_b $nlvt 1 0.3 2.595 $yb 1 $thb 1 $tailb -1 $sumb -1
-dummy xdummy_bl $nlvt 1 0.3 -4.325 $yb 1
-dummy xdummy_br $nlvt 1 0.3 4.325 $yb 1
-track $inb -3.7 -0.865
-track $inb 0.865 3.7
-track $thb -4.5 -2.595
-track $thb 2.595 4.5
+# Input rows. Each of the four devices has one finger in each row, at mirrored places,
+# with a dummy at each end whose gate, source and drain are all on tail. The lower row
+# has its gates up and the upper row its gates down, so the gate wiring stays between
+# the rows, away from the tail, clk and the latch.
+device xquad_a $nlvt 1 0.3 6 0 $yin1 1
+device xquad_b $nlvt 1 0.3 6 0 $yin2 -1
 
-# tail and summing-node tracks between the input rows, one tail track for each row
-track $taila -2.9 2.9
-swapover $spinesa $drainsa -1 1 -1.9 1.9 -2.3 2.3
-track $sumb -2.3 -0.57
-track $sumb 0.57 2.3
-track $tailb -2.9 2.9
-
-# pmos, lower row: summing-node reset and latch
-mos xressp $p 1 0.15 -2.52 $ye 1 $clke -1 ring 0 $sume 1
-mos xlatpp_e $p 1 0.3 -0.865 $ye 1 - -1 ring 0 - 1
-mos xlatpn_e $p 1 0.3 0.865 $ye 1 - 1 ring 0 - 1
-mos xressn $p 1 0.15 2.52 $ye 1 $clke 1 ring 0 $sume 1
-rect nwell -3.6 [expr {$ye - 1.25}] 3.6 [expr {$ye + 1.6}]
-
-# nmos latch, lower row
-mos xlatnp_c $n 1.5 0.3 -0.865 $yc -1 - -1 $sumc 1 - -1
-mos xlatnn_c $n 1.5 0.3 0.865 $yc -1 - 1 $sumc 1 - -1
-
-# inverter columns between the lower pmos and nmos rows
-foreach side {-1 1} {
-    set latch [expr {$side * 0.865}]
-    jog $latch [expr {$side * 1.4}] [expr {$ye + 0.82}] [expr {$yc - 1.025}]
-    rect m2 [expr {$latch - $side * 0.295 - 0.1}] [expr {$ye + 0.34}] \
-        [expr {$latch - $side * 0.295 + 0.1}] [expr {$yc - 0.59}]
+# lower row: tail bar underneath
+rect m1 -1.885 [expr {$ybar1 - 0.1}] 1.885 [expr {$ybar1 + 0.1}]
+foreach x {1.77 1.18} {
+    vwire m1 $x $ybar1 [expr {$yin1 - 0.4}] 0.115
 }
-via2 -0.57 $draine
-via2 0.57 $draine
-foreach {x y} [list -1.4 $gatee 1.4 $gatee] {
+rect m1 -0.115 $ybar1 0.115 [expr {$yin1 - 0.4}]
+
+# Tail strips of the two rows: the outer ones joined on metal2, the centre ones on
+# metal4, above the gate crossings and clear of the summing nodes' metal3.
+via1 1.77 [expr {$yin1 + 0.25}]
+via1 1.77 [expr {$yin2 - 0.25}]
+vwire m2 1.77 [expr {$yin1 + 0.25}] [expr {$yin2 - 0.25}] 0.07
+foreach {y down up} [list [expr {$yin1 - 0.25}] 0.5 0.16 [expr {$yin2 - 0.25}] 0.16 0.5] {
+    via1 0 $y 0
+    via2 0 $y 0
+    via3 0 $y 0
+    rect m3 -0.19 [expr {$y - $down}] 0.19 [expr {$y + $up}]
+}
+rect m4 -0.15 [expr {$yin1 - 0.25}] 0.15 [expr {$yin2 - 0.25}]
+
+# dummy gates to the outer tail strips
+hwire m1 $ylo 1.475 1.885 0.115
+vwire m1 1.77 [expr {$yin1 + 0.4}] $ylo 0.115
+hwire m1 $yhi 1.475 1.885 0.115
+vwire m1 1.77 $yhi [expr {$yin2 - 0.4}] 0.115
+
+# thresholds: each leaves at yth on its own side, and thn crosses under thp on li
+vwire m1 0.295 $ylo $yth 0.115
+hwire m1 $yth 0.295 2.9
+rect m1 -0.41 $ycross -0.18 $yhi
+rect m1 -0.41 [expr {$ycross - 0.1}] 0.41 [expr {$ycross + 0.1}]
+rect m1 0.18 $yth 0.41 $ycross
+rect li 0.13 $ylink 0.3 $yhi
+rect m1 0.15 [expr {$yhi - 0.2}] 0.44 $yhi
+rect li -0.38 [expr {$ylink - 0.085}] 0.3 [expr {$ylink + 0.085}]
+mcon -0.295 $ylink 0
+
+# inputs: each leaves at yexit on its own side, and they cross on metal2
+vwire m1 0.885 $ylo $yexit 0.115
+hwire m1 $yexit 0.885 2.9
+rect m1 0.85 $yacross 1.05 $yhi
+via1 0.95 $yacross 0
+rect m2 -1.47 [expr {$yacross - 0.07}] 0.95 [expr {$yacross + 0.07}]
+rect m2 -1.47 $yexit -1.33 $yacross
+via1 -1.4 $yexit 0
+via1 -0.95 [expr {$yhi - 0.05}] 0
+rect m2 -1.02 $yback -0.88 [expr {$yhi - 0.05}]
+rect m2 -0.95 [expr {$yback - 0.07}] 1.47 [expr {$yback + 0.07}]
+rect m2 1.33 $yexit 1.47 $yback
+via1 1.4 $yexit 0
+
+# upper row: tail bars above the outer strips, drains up to the latch on metal1
+rect m1 -1.885 [expr {$ybar2 - 0.1}] -1.065 [expr {$ybar2 + 0.1}]
+rect m1 1.065 [expr {$ybar2 - 0.1}] 1.885 [expr {$ybar2 + 0.1}]
+foreach x {1.77 1.18} {
+    vwire m1 $x [expr {$yin2 + 0.4}] $ybar2 0.115
+}
+vwire m1 0.59 [expr {$yin2 + 0.4}] [expr {$ylat1 - 0.6}] 0.115
+
+# Summing nodes. sump runs on metal3 from the lower input row to the upper latch row,
+# first over sumn at x = -0.65 and then beside the latch between its nmos and pmos, and
+# the mirror carries sumn. Each crosses to the other half on metal3 in the channel above
+# the inputs. The two links lie one above the other, so the channel is made tall enough
+# that the rows on either side load them alike.
+via1 0.65 [expr {$yin1 + 0.3}]
+via2 0.65 [expr {$yin1 + 0.3}]
+vwire m3 0.65 [expr {$yin1 + 0.3}] $yin2 0.15
+hwire m3 $yin2 0.5 1.75 0.15
+vwire m3 1.6 $yin2 [expr {$ylat2 + 0.3}] 0.15
+hwire m3 [expr {$ylat2 + 0.3}] 0.5 1.75 0.15
+via2 0.65 [expr {$ylat2 + 0.3}]
+via1 0.65 [expr {$ylat2 + 0.3}]
+rect m3 -1.6 [expr {$ysump - 0.15}] 0.59 [expr {$ysump + 0.15}]
+via2 0.59 $ysump 0
+via1 0.59 $ysump 0
+rect m3 -0.59 [expr {$ysumn - 0.15}] 1.6 [expr {$ysumn + 0.15}]
+via2 -0.59 $ysumn 0
+via1 -0.59 $ysumn 0
+
+# Latch rows. The left half of the lower row is the latchn inverter and the left half of
+# the upper row the latchp inverter, with the mirror on the right, so each pair is a
+# cross-quad. The rows face each other with their gate contacts. Source and drain strips
+# carry metal1 only over the part a wire lands on, which takes a few tenths of a
+# femtofarad off each latch node.
+device xlatnn_a $n 1.5 0.3 1 -0.885 $ylat1 1 viadrn 40 viasrc +40
+device xlatnp_a $n 1.5 0.3 1 0.885 $ylat1 1 viadrn +40 viasrc 40
+device xlatnp_b $n 1.5 0.3 1 -0.885 $ylat2 -1 viadrn 40 viasrc -60
+device xlatnn_b $n 1.5 0.3 1 0.885 $ylat2 -1 viadrn -60 viasrc 40
+device xlatpn_a $p 1 0.3 1 -2.285 [expr {$ylat1 + 0.205}] 1 viadrn 50 viasrc 50
+device xlatpp_a $p 1 0.3 1 2.285 [expr {$ylat1 + 0.205}] 1 viadrn 50 viasrc 50
+device xlatpp_b $p 1 0.3 1 -2.285 [expr {$ylat2 - 0.205}] -1 viadrn -60 viasrc -60
+device xlatpn_b $p 1 0.3 1 2.285 [expr {$ylat2 - 0.205}] -1 viadrn -60 viasrc -60
+
+# drains of each inverter
+hwire m1 [expr {$ylat1 + 0.2}] 1.99 1.18
+hwire m1 [expr {$ylat2 - 0.2}] 1.99 1.18
+
+# gate bars, with the output inverters' gates on the lower ones
+hwire m1 $ylow 0.2 3.36 0.115
+hwire m1 $yup 0.2 2.285 0.115
+
+# Latch crossing: two mirror-image steps, latchp on metal2 and latchn under it on
+# metal1, so the two nodes differ only in the layer of one short step. latchn's step
+# ends in metal1 pads as large as latchp's vias, to load both nodes alike.
+via1 -0.2 $ylow 0
+rect m2 -0.27 $ylow -0.13 $ymid
+rect m2 -0.27 [expr {$ymid - 0.07}] 0.27 [expr {$ymid + 0.07}]
+rect m2 0.13 $ymid 0.27 $yup
+via1 0.2 $yup 0
+rect m1 -0.3 $ymid -0.1 $yup
+rect m1 -0.3 [expr {$ymid - 0.1}] 0.3 [expr {$ymid + 0.1}]
+rect m1 0.1 $ylow 0.3 $ymid
+rect m1 -0.33 [expr {$yup - 0.16}] -0.07 [expr {$yup + 0.16}]
+rect m1 0.07 [expr {$ylow - 0.16}] 0.33 [expr {$ylow + 0.16}]
+
+# each inverter's drains to the other's gates, over its own drain strips
+via1 1.99 [expr {$ylat1 + 0.2}]
+via1 1.99 [expr {$yup - 0.05}]
+vwire m2 1.99 [expr {$ylat1 + 0.2}] [expr {$yup - 0.05}] 0.07
+via1 1.18 [expr {$ylat2 - 0.2}]
+via1 1.18 [expr {$ylow + 0.05}]
+vwire m2 1.18 [expr {$ylow + 0.05}] [expr {$ylat2 - 0.2}] 0.07
+
+# Output inverters at the outer ends of the lower row, pmos in the row and nmos below it.
+# The nmos has no gate contact: its gate finger runs on in poly to the pmos one.
+device xoutpp $p 2 0.15 1 -3.36 [expr {$ylat1 - 0.295}] 1 viadrn +40 viasrc -40
+device xoutnp $p 2 0.15 1 3.36 [expr {$ylat1 - 0.295}] 1 viadrn -40 viasrc +40
+device xoutpn $n 1 0.15 1 -3.36 $youtn 0 viadrn -40 viasrc 40
+device xoutnn $n 1 0.15 1 3.36 $youtn 0 viadrn 40 viasrc -40
+vwire poly 3.36 [expr {$youtn + 0.5}] [expr {$ylat1 - 1.295}] 0.075
+vwire m1 3.58 [expr {$youtn + 0.4}] [expr {$ylat1 - 1.2}] 0.115
+hwire m1 $youtn 3.14 2.45
+mcon 2.45 $youtn
+
+# Resets: each device sits over the drain strip it resets, gates up to clk. The latch
+# resets are in the pmos column just over the latch pmos, the summing-node resets higher,
+# clear of the latch nmos.
+device xreslp $p 1 0.15 1 -2.21 $yreslat 1 viadrn +60 viasrc +40
+device xressp $p 1 0.15 1 -0.81 $yres 1 viadrn +60 viasrc +40
+device xresln $p 1 0.15 1 2.21 $yreslat 1 viadrn +40 viasrc +60
+device xressn $p 1 0.15 1 0.81 $yres 1 viadrn +40 viasrc +60
+vwire m1 0.59 [expr {$ylat2 + 0.6}] [expr {$yres - 0.4}] 0.115
+vwire m1 1.99 [expr {$ylat2 + 0.2}] [expr {$yreslat - 0.4}] 0.115
+vwire m1 2.58 [expr {$ylat2 + 0.2}] [expr {$ylat2 + 0.53}] 0.115
+hwire m1 [expr {$ylat2 + 0.53}] 2.58 2.43 0.115
+vwire m1 2.43 [expr {$ylat2 + 0.53}] [expr {$yreslat - 0.4}] 0.115
+
+# clk: across the reset gates, down both sides to the tail
+hwire m1 $yclk 0.81 4.4 0.115
+vwire m1 2.21 [expr {$yreslat + 0.82}] $yclk 0.115
+rect m1 -0.81 [expr {$yclk - 0.115}] 0.81 [expr {$yclk + 0.115}]
+via1 4.4 $yclk
+via1 4.4 $yclkt
+vwire m2 4.4 $yclkt $yclk 0.07
+
+# Supplies. The pmos of each column share one vdd wire up to the reset row, and the
+# well is tied along its top.
+hwire m1 [expr {$ylat1 + 0.2}] 3.14 2.58 0.16
+via1 2.86 [expr {$ylat1 + 0.2}]
+via1 2.86 [expr {$ylat2 - 0.2}]
+vwire m2 2.86 [expr {$ylat1 + 0.2}] [expr {$ylat2 - 0.2}] 0.07
+hwire m1 [expr {$ylat2 - 0.2}] 2.86 2.58 0.16
+foreach {x y} [list 2.43 $yreslat 1.03 $yres] {
     via1 $x $y
-    via2 $x $y
+    via1 $x $yvdd
+    vwire m2 $x $y $yvdd 0.07
 }
-track $sume -2.8 -2.3
-track $sume 2.3 2.8
-track $clke -6.8 -2.52
-track $clke 2.52 6.8
-swapover $draine $gatee 1 1 -4.0 4.0 -1.4 1.4
-
-# nmos latch, upper row
-mos xlatnn_d $n 1.5 0.3 -0.865 $yd 1 - -1 $sourcesd -1 - 1
-mos xlatnp_d $n 1.5 0.3 0.865 $yd 1 - 1 $sourcesd -1 - 1
-
-# summing-node tracks between the nmos latch rows
-track $sumc -2.8 -1.16
-track $sumc 1.16 2.8
-swapover $spinesd $sourcesd 1 -1 -2.8 2.8 -1.16 1.16
-
-# pmos, upper row: latch reset and latch
-mos xreslp $p 1 0.15 -2.52 $yf -1 - -1 ring 0 $gatef -1
-mos xlatpn_f $p 1 0.3 -0.865 $yf -1 - -1 ring 0 - -1
-mos xlatpp_f $p 1 0.3 0.865 $yf -1 - 1 ring 0 - -1
-mos xresln $p 1 0.15 2.52 $yf -1 - 1 ring 0 $gatef -1
-rect nwell -3.6 [expr {$yf - 1.6}] 3.6 [expr {$yf + 1.25}]
-
-# inverter columns between the upper nmos and pmos rows
-foreach side {-1 1} {
-    set latch [expr {$side * 0.865}]
-    jog $latch [expr {$side * 1.4}] [expr {$yd + 1.025}] [expr {$yf - 0.82}]
-    rect m2 [expr {$latch - $side * 0.295 - 0.1}] [expr {$yd + 0.59}] \
-        [expr {$latch - $side * 0.295 + 0.1}] [expr {$yf - 0.34}]
-    rect m1 [expr {$side * 2.52 - 0.145}] $clkf [expr {$side * 2.52 + 0.145}] [expr {$yf - 0.82}]
-    branch [expr {$side * 2.52}] $clkf [expr {$side * 3.3}]
-}
-via2 -0.57 $drainf
-via2 0.57 $drainf
-foreach {x y} [list -1.4 $gatef 1.4 $gatef] {
-    via1 $x $y
-    via2 $x $y
-}
-swapover $gatef $drainf 1 -1 -4.0 4.0 -1.0 1.0
-track $clkf -6.8 -3.3
-track $clkf 3.3 6.8
-
-# output inverters beside the latch, nmos under pmos
-mos xoutpn $n 1 0.15 -5.2 $yc 1 - -1 ring 0 - 1
-mos xoutnn $n 1 0.15 5.2 $yc 1 - 1 ring 0 - 1
-mos xoutpp $p 2 0.15 -5.2 $youtp -1 - -1 ring 0 - -1
-mos xoutnp $p 2 0.15 5.2 $youtp -1 - 1 ring 0 - -1
-foreach side {-1 1} {
-    set output [expr {$side * 5.2}]
-    jog $output [expr {$side * 5.8}] [expr {$yc + 0.775}] [expr {$youtp - 1.32}]
-    via1 [expr {$side * 5.8}] $outgate
-    via2 [expr {$side * 5.8}] $outgate
-    track $outgate [expr {$side * 5.8}] [expr {$side * 4.0}]
-    rect m2 [expr {$output - $side * 0.22 - 0.1}] [expr {$yc + 0.34}] \
-        [expr {$output - $side * 0.22 + 0.1}] [expr {$youtp - 0.84}]
-}
-
-# Spines. The summing-node spines step out above the input quad and run on past the
-# upper latch crossover, so that both latch crossovers see them alike.
-spine 0 $tailt $taila $tailt $taila
-spine -2.9 $taila $tailb $taila $tailb
-spine 2.9 $taila $tailb $taila $tailb
-foreach side {-1 1} {
-    set inner [expr {$side * 1.9}]
-    set outer [expr {$side * 2.8}]
-    spine $inner $spinesa $ye $spinesa $sumb
-    rect m4 [expr {min($inner, $outer) - 0.2}] [expr {$ye - 0.2}] [expr {max($inner, $outer) + 0.2}] [expr {$ye + 0.2}]
-    spine $outer $ye [expr {$gatef + 1.0}] $sume $sumc $spinesd
-}
-spine -4.5 $thna $thb $thna $thb
-spine 4.5 $thna $thb $thpa $thb
-spine -3.7 $inpa $inb $inpa $inb
-spine 3.7 $inpa $inb $inna $inb
-
-# vss shields between the threshold spines and clk
-foreach side {-1 1} {
-    spine [expr {$side * 5.3}] [expr {$thna - 0.6}] [expr {$thb + 0.6}] $yb
-    track $yb [expr {$side * 5.3}] [expr {$side * 7.0}]
-    via2 [expr {$side * 7.0}] $yb
-}
-spine -4.0 $draine $gatef $draine $outgate $gatef
-spine 4.0 $draine $gatef $draine $outgate $gatef
-spine -6.8 $clkt $clkf $clkt $clke $clkf
-spine 6.8 $clkt $clkf $clkt $clke $clkf
-
-# supply straps: vss on metal2, vdd on metal1
-foreach side {-1 1} {
-    set strap [expr {$side * 7.0}]
-    rect m2 [expr {$strap - 0.25}] -0.5 [expr {$strap + 0.25}] [expr {$yd + 0.5}]
-    foreach {xring y} [list 1.58 $yt 5.19 $ya 5.19 $yb 5.99 $yc] {
-        ear [expr {$side * $xring}] $y $strap
-        via1 $strap $y
-    }
-    rect li [expr {$side * 1.73}] [expr {$yc - 0.1}] [expr {$side * 4.41}] [expr {$yc + 0.1}]
-
-    # The upper nmos latch row reaches the strap on metal3, across the output wiring.
-    mcon [expr {$side * 1.73}] $yd
-    via1 [expr {$side * 1.73}] $yd
-    via2 [expr {$side * 1.73}] $yd
-    track $yd [expr {$side * 1.73}] $strap
-    via2 $strap $yd
-
-    rect m1 [expr {$side * 7.55}] [expr {$ye - 0.5}] [expr {$side * 8.05}] [expr {$yf + 0.5}]
-    ear [expr {$side * 3.31}] $ye [expr {$side * 7.8}]
-    ear [expr {$side * 3.31}] $yf [expr {$side * 7.8}]
-    ear [expr {$side * 5.99}] $youtp [expr {$side * 7.8}]
-}
+both nwell -4.0 [expr {$ylat1 - 1.605}] -1.665 [expr {$yvdd + 0.45}]
+rect nwell -4.0 [expr {$ylat2 + 1.09}] 4.0 [expr {$yvdd + 0.45}]
+rect nsd -3.7 [expr {$yvdd - 0.2}] 3.7 [expr {$yvdd + 0.2}]
+rect nsc -3.55 [expr {$yvdd - 0.085}] 3.55 [expr {$yvdd + 0.085}]
+rect li -3.65 [expr {$yvdd - 0.17}] 3.65 [expr {$yvdd + 0.17}]
+rect mcon -3.3 [expr {$yvdd - 0.085}] 3.3 [expr {$yvdd + 0.085}]
+rect m1 -3.4 [expr {$yvdd - 0.15}] 3.4 [expr {$yvdd + 0.15}]
 
 # ports
 proc pin {name layer x1 y1 x2 y2} {
@@ -417,15 +330,15 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
-pin inp metal4 -3.9 9.4 -3.5 9.8
-pin inn metal4 3.5 9.4 3.9 9.8
-pin thn metal4 -4.7 9.4 -4.3 9.8
-pin thp metal4 4.3 9.4 4.7 9.8
-pin clk metal4 -7.0 11.0 -6.6 11.4
-pin outp metal2 -5.08 [expr {$outgate - 0.2}] -4.88 [expr {$outgate + 0.2}]
-pin outn metal2 4.88 [expr {$outgate - 0.2}] 5.08 [expr {$outgate + 0.2}]
-pin vdd metal1 -8.05 24.0 -7.55 24.4
-pin vss metal2 -7.25 3.0 -6.75 3.4
+pin inp metal1 -2.9 [expr {$yexit - 0.1}] -2.7 [expr {$yexit + 0.1}]
+pin inn metal1 2.7 [expr {$yexit - 0.1}] 2.9 [expr {$yexit + 0.1}]
+pin thn metal1 -2.9 [expr {$yth - 0.1}] -2.7 [expr {$yth + 0.1}]
+pin thp metal1 2.7 [expr {$yth - 0.1}] 2.9 [expr {$yth + 0.1}]
+pin clk metal2 -4.47 [expr {$ylat1 - 0.2}] -4.33 [expr {$ylat1 + 0.2}]
+pin outp metal1 -3.695 [expr {$ylat1 - 1.7}] -3.465 [expr {$ylat1 - 1.4}]
+pin outn metal1 3.465 [expr {$ylat1 - 1.7}] 3.695 [expr {$ylat1 - 1.4}]
+pin vdd metal1 -0.2 [expr {$yvdd - 0.15}] 0.2 [expr {$yvdd + 0.15}]
+pin vss metal1 -0.2 [expr {$ytap - 0.15}] 0.2 [expr {$ytap + 0.15}]
 
 gds write build/layout/comparator.gds
 quit -noprompt
