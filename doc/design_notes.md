@@ -279,6 +279,36 @@ added capacitor). The layout meets the row, but a redraw near the latch or anoth
 can flip it. Less latch offset leaking through the input pairs at high common mode would give
 real margin.
 
+**Slow drawn comparator.** The first drawing decided in 0.819, 1.396 and 0.584 ns at tt,
+ss_cold and ff_hot, against 0.449, 0.772 and 0.359 ns on the schematic, because every one of
+its 30 units had its own guard ring and the nets ran long spines (12.35 fF on each latch
+node, about 9.5 fF on each summing node). In stage 1 that matters beyond the row: the
+comparators sense the Cs bottom plates, which are shorted 0.6 to 0.8 ns after the latch edge,
+so a comparator that has not resolved by then decides on zero input and the stage's
+thresholds move outward (+-164.1 mV against +-132.8 mV on the schematic, residue bench at
+ss_cold). The comparator was redrawn compactly (170.9 um2 against 678.6 um2): input devices in
+two shared-diffusion rows with one finger of each device in each row, the latch in two facing
+rows with its inverters and resets beside it, summing nodes on metal3 through the gap between
+the latch NMOS and PMOS, latch nets crossing at the centre as mirror-image steps. The latch
+nodes now carry 4.29 fF, the summing nodes 4.25 fF, and the worst mirror imbalance is
+0.015 fF (sump and sumn to tail). It decides in 0.623, 1.086 and 0.442 ns (comparator bench on
+the extracted comparator, capdac_s1 and thresholds), and the stage thresholds sit at
++-148.4 mV (residue bench at ss_cold).
+
+A drawing whose every coupling pair was within 0.0144 fF still failed: its totals were
+unbalanced (sump 0.014 fF lighter than sumn, latchp 0.012 fF heavier than latchn), the
++140.6 mV level decided at 1.68 ns, and the residue fit read 4.31 LSB. Runs of the extracted
+netlist with single pairs averaged showed that 0.01 fF on a summing-node pair moves the two
+comparators' balance by 0.03 to 0.08 ns at 1.25 V. Swapping the heights of the two summing
+links and padding latchn's crossing step balanced the totals to 0.0001 fF and 0.001 fF. An li
+or metal2 bridge for the latch crossing, metal2 summing wires beside the threshold crossing
+(0.135 fF), a metal3 and metal4 stacked crossing (0.127 fF on vss) and a vdd shield in the latch
+channel (0.023 fF) were each tried and dropped. Of the remaining delay at ss_cold, 0.059 ns
+comes from the 1.46 fF between the latch nodes and 0.055 ns from the fingers that the
+common-centroid split makes narrower than the schematic's devices. The offset sigma of the
+drawn comparator is 17.9 mV at 0.9 V and 22.3 mV at 1.25 V (comparator_offset bench at tt,
+30 samples); the first drawing gave 18.7 mV and one wrong decision at 1.25 V.
+
 **Stage-1 capacitor array.** The first array (Cs and the four halves interleaved in a 7 by 9
 core inside a ring of 36 dummies) ran topp and topn tracks side by side between rows, 36 fF
 apart, which cost about a tenth of Cs/Ct (stage gain 1.875 against 1.995 at ss_cold, residue
