@@ -49,7 +49,7 @@ CROSSING_BENCHES := comparator startup amplifier sampler clockgen residue flash_
 crossings: deps rtl
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 1 --out build/crossings/$$corner \
 	    > build/crossings/$$corner.log 2>&1 & \
 	done; wait
 	@cat $(foreach corner,$(CROSSINGS),build/crossings/$(corner).log)

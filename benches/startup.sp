@@ -86,16 +86,16 @@ if abs(held_ratio - 1) gt abs(ramp_ratio - 1)
 end
 
 * the forced state must be the conducting one: within 10% of the design tail
-* current at this corner: 0.9 mA at tt, and 0.67 and 1.23 mA at ss_cold and
+* current at this corner: 1.03 mA at tt, and 0.74 and 1.48 mA at ss_cold and
 * ff_hot, where the constant-gm reference moves it on purpose (told apart by the supply)
 let supply = v(vdd_ramp)
 meas tran supply_level avg supply from=18u to=20u
-let design_ua = 900
+let design_ua = 1030
 if supply_level < 1.75
-  let design_ua = 670
+  let design_ua = 740
 end
 if supply_level > 1.85
-  let design_ua = 1230
+  let design_ua = 1480
 end
 let forced_error = abs(forced_ua / design_ua - 1)
 let forced_ok = 0

@@ -3,6 +3,9 @@ units microns
 drc off
 load amp_s1
 
+# degeneration strip length, set against the extracted stage gain
+set rs_l 7.3
+
 proc rect {layer x1 y1 x2 y2} {
     box $x1 $y1 $x2 $y2
     paint $layer
@@ -49,6 +52,11 @@ proc finger {x nf pitch j} {
     return [expr {$x + ($j - ($nf - 1) / 2.0) * $pitch}]
 }
 
+# half width of a generated MOS with its guard ring
+proc half {nf pitch} {
+    return [expr {$nf * $pitch / 2.0 + 0.835}]
+}
+
 # via1 onto the listed strips at height y
 proc vias {x nf pitch y strips} {
     foreach i $strips {
@@ -56,39 +64,61 @@ proc vias {x nf pitch y strips} {
     }
 }
 
-# coordinates
-set tail_y 20.0
-set rs_l 7.17
-set rs_y 45.72
-set pair_y 72.5
-set low_y 105.66
-set high_y 122.2
-set rail_on 94.0
-set rail_op 96.0
-set rail_vdd 131.5
-set short_x 23.0
-set short_y 95.0
+proc grid {value} {
+    return [expr {round($value * 100) / 100.0}]
+}
 
+# devices: finger width and pitch
+set pair_w 25
+set pair_pitch 0.54
+set tail_w 57.45
+set tail_pitch 1.29
+set neut_pitch 0.48
+
+# columns
 set tail_x {-15.45 -5.15 5.15 15.45}
-set pair_a {-4.49 4.49}
-set neut_x {-9.795 9.795}
+set pair_half [half 2 $pair_pitch]
+set centre_half [half 4 $pair_pitch]
+set pair_x [expr {$centre_half + 1.2 + $pair_half}]
+set island [expr {$pair_x + $pair_half}]
+set well [expr {$island + 1.635}]
+set neut_x [expr {$well + 0.5 + [half 4 $neut_pitch]}]
+set pair_a [list [expr {-$pair_x}] $pair_x]
+set neut_a [list [expr {-$neut_x}] $neut_x]
+set short_x 23.0
+
+# rows, from the tails up; the pair and everything above it follow the degeneration's length
+set tail_h [expr {$tail_w / 2.0}]
+set tail_y [expr {$tail_h + 3.35}]
+set rs_y [grid [expr {$tail_y + $tail_h + 3.45 + $rs_l / 2.0 + 2.02}]]
+set pair_y [grid [expr {$rs_y + $rs_l / 2.0 + 2.02 + 21.2}]]
+set pair_h [expr {$pair_w / 2.0}]
+set island_h [expr {$pair_h + 1.05}]
+set pad_lo [expr {$pair_h + 0.16}]
+set pad_hi [expr {$pair_h + 0.39}]
+set rail_on [expr {$pair_y + 21.5}]
+set rail_op [expr {$pair_y + 23.5}]
+set short_y [expr {$pair_y + 22.5}]
+set low_y [expr {$pair_y + 33.16}]
+set high_y [expr {$pair_y + 49.7}]
+set rail_vdd [expr {$pair_y + 59.0}]
 
 # tails, xt1 outside and xt2 inside for a common centroid
 foreach name {xt1a xt2a xt2b xt1b} x $tail_x {
-    place $name sky130_fd_pr__nfet_01v8 $x $tail_y w 33.3 l 1 nf 6 guard 1
+    place $name sky130_fd_pr__nfet_01v8 $x $tail_y w $tail_w l 1 nf 6 guard 1
 }
 
 # degeneration, both strips between the sources
 place xrs sky130_fd_pr__res_high_po_5p73 0 $rs_y l $rs_l nx 2
 
 # input pair, each device in its own isolated p-well: xm1 outside, xm2 in the middle
-place xm1a sky130_fd_pr__nfet_01v8 [lindex $pair_a 0] $pair_y w 20 l 0.25 nf 2 guard 1
-place xm2 sky130_fd_pr__nfet_01v8 0 $pair_y w 20 l 0.25 nf 4 guard 1
-place xm1b sky130_fd_pr__nfet_01v8 [lindex $pair_a 1] $pair_y w 20 l 0.25 nf 2 guard 1
+place xm1a sky130_fd_pr__nfet_01v8 [lindex $pair_a 0] $pair_y w $pair_w l 0.25 nf 2 guard 1
+place xm2 sky130_fd_pr__nfet_01v8 0 $pair_y w $pair_w l 0.25 nf 4 guard 1
+place xm1b sky130_fd_pr__nfet_01v8 [lindex $pair_a 1] $pair_y w $pair_w l 0.25 nf 2 guard 1
 
 # neutralisation beside the pair
-place xn1 sky130_fd_pr__nfet_01v8 [lindex $neut_x 0] $pair_y w 35 l 0.15 nf 4 guard 1
-place xn2 sky130_fd_pr__nfet_01v8 [lindex $neut_x 1] $pair_y w 35 l 0.15 nf 4 guard 1
+place xn1 sky130_fd_pr__nfet_01v8 [lindex $neut_a 0] $pair_y w 35 l 0.15 nf 4 guard 1
+place xn2 sky130_fd_pr__nfet_01v8 [lindex $neut_a 1] $pair_y w 35 l 0.15 nf 4 guard 1
 
 # loads: two rows of six strips, dummies at both ends, strings a0 b0 b1 a1 between
 place xll sky130_fd_pr__res_high_po_5p73 0 $low_y l 9.5 nx 6
@@ -98,28 +128,29 @@ place xlh sky130_fd_pr__res_high_po_5p73 0 $high_y l 9.5 nx 6
 place xshort sky130_fd_pr__pfet_01v8 $short_x $short_y w 8 l 0.15 nf 2 guard 1
 
 # deep n-well under the pair, with its n-well ring and the wells between the islands
-rect dnwell -7.1 [expr {$pair_y - 12.28}] 7.1 [expr {$pair_y + 12.28}]
-rect nwell -7.5 [expr {$pair_y - 12.68}] 7.5 [expr {$pair_y - 11.05}]
-rect nwell -7.5 [expr {$pair_y + 11.05}] 7.5 [expr {$pair_y + 12.68}]
-rect nwell -7.5 [expr {$pair_y - 11.05}] -5.865 [expr {$pair_y + 11.05}]
-rect nwell 5.865 [expr {$pair_y - 11.05}] 7.5 [expr {$pair_y + 11.05}]
-rect nwell -3.115 [expr {$pair_y - 11.05}] -1.915 [expr {$pair_y + 11.05}]
-rect nwell 1.915 [expr {$pair_y - 11.05}] 3.115 [expr {$pair_y + 11.05}]
+set inner [expr {$well - 0.4}]
+rect dnwell -$inner [expr {$pair_y - $island_h - 1.23}] $inner [expr {$pair_y + $island_h + 1.23}]
+rect nwell -$well [expr {$pair_y - $island_h - 1.63}] $well [expr {$pair_y - $island_h}]
+rect nwell -$well [expr {$pair_y + $island_h}] $well [expr {$pair_y + $island_h + 1.63}]
+rect nwell -$well [expr {$pair_y - $island_h}] -$island [expr {$pair_y + $island_h}]
+rect nwell $island [expr {$pair_y - $island_h}] $well [expr {$pair_y + $island_h}]
+rect nwell [expr {-$centre_half - 1.2}] [expr {$pair_y - $island_h}] -$centre_half [expr {$pair_y + $island_h}]
+rect nwell $centre_half [expr {$pair_y - $island_h}] [expr {$centre_half + 1.2}] [expr {$pair_y + $island_h}]
 
 # tails: vtail over the gate pads, sources to vss, drains to sp (xt1) and sn (xt2)
-set top [expr {$tail_y + 16.81}]
-rect metal1 [expr {[finger [lindex $tail_x 0] 6 1.29 0] - 0.48}] $top [expr {[finger [lindex $tail_x 3] 6 1.29 5] + 0.48}] [expr {$top + 0.23}]
+set top [expr {$tail_y + $tail_h + 0.16}]
+rect metal1 [expr {[finger [lindex $tail_x 0] 6 $tail_pitch 0] - 0.48}] $top [expr {[finger [lindex $tail_x 3] 6 $tail_pitch 5] + 0.48}] [expr {$top + 0.23}]
 rect metal2 -20.2 [expr {$tail_y + 11.75}] 20.2 [expr {$tail_y + 12.25}]
 rect metal2 -20.2 [expr {$tail_y + 8.75}] 20.2 [expr {$tail_y + 9.25}]
 rect metal2 -21.3 [expr {$tail_y - 12.25}] 21.3 [expr {$tail_y - 11.75}]
 foreach x $tail_x net {sp sn sn sp} {
-    vias $x 6 1.29 [expr {$tail_y - 12}] {0 2 4 6}
-    vias $x 6 1.29 [expr {$tail_y + ($net eq "sp" ? 12 : 9)}] {1 3 5}
+    vias $x 6 $tail_pitch [expr {$tail_y - 12}] {0 2 4 6}
+    vias $x 6 $tail_pitch [expr {$tail_y + ($net eq "sp" ? 12 : 9)}] {1 3 5}
 }
 
 # substrate taps of the tails on one vss bar below them
-set ring [expr {$tail_y - 17.435}]
-rect metal1 -21.3 0.5 21.3 [expr {$tail_y - 17.2}]
+set ring [expr {$tail_y - $tail_h - 0.785}]
+rect metal1 -21.3 0.5 21.3 [expr {$tail_y - $tail_h - 0.55}]
 foreach x $tail_x {
     for {set i -3} {$i <= 3} {incr i} {
         mcon [expr {$x + $i * 1.2}] $ring
@@ -137,52 +168,59 @@ rect metal1 -5.95 [expr {$rs_y + $rs_in}] 5.95 [expr {$rs_y + $rs_out}]
 rect metal1 -5.95 [expr {$rs_y - $rs_out}] 5.95 [expr {$rs_y - $rs_in}]
 
 # pair gates: pads joined over the left guard ring, xm1 up to inp and xm2 down to inn
+set up [expr {$pair_pitch / 2.0}]
 foreach x $pair_a {
-    rect metal1 [expr {$x - 1.25}] [expr {$pair_y - 10.39}] [expr {$x - 0.97}] [expr {$pair_y + 10.39}]
-    rect metal1 [expr {$x - 1.25}] [expr {$pair_y + 10.16}] [expr {$x + 0.415}] [expr {$pair_y + 10.39}]
-    rect metal1 [expr {$x - 1.25}] [expr {$pair_y - 10.39}] [expr {$x - 0.125}] [expr {$pair_y - 10.16}]
-    rect metal1 [expr {$x + 0.125}] [expr {$pair_y + 10.16}] [expr {$x + 0.415}] [expr {$pair_y + 19.45}]
-    via1 [expr {$x + 0.27}] [expr {$pair_y + 19.2}]
+    set join [expr {$x - $pair_half + 0.125}]
+    rect metal1 $join [expr {$pair_y - $pad_hi}] [expr {$join + 0.28}] [expr {$pair_y + $pad_hi}]
+    rect metal1 $join [expr {$pair_y + $pad_lo}] [expr {$x + $up + 0.145}] [expr {$pair_y + $pad_hi}]
+    rect metal1 $join [expr {$pair_y - $pad_hi}] [expr {$x - $up + 0.145}] [expr {$pair_y - $pad_lo}]
+    rect metal1 [expr {$x + $up - 0.145}] [expr {$pair_y + $pad_lo}] [expr {$x + $up + 0.145}] [expr {$pair_y + 19.45}]
+    via1 [expr {$x + $up}] [expr {$pair_y + 19.2}]
 }
-rect metal1 -1.79 [expr {$pair_y - 10.39}] -1.51 [expr {$pair_y + 10.39}]
-rect metal1 -1.79 [expr {$pair_y + 10.16}] 0.955 [expr {$pair_y + 10.39}]
-rect metal1 -1.79 [expr {$pair_y - 10.39}] 0.415 [expr {$pair_y - 10.16}]
-rect metal1 -0.955 [expr {$pair_y - 19.45}] -0.665 [expr {$pair_y - 10.16}]
-via1 -0.81 [expr {$pair_y - 19.2}]
+set join [expr {-$centre_half + 0.125}]
+set down [finger 0 4 $pair_pitch 0]
+rect metal1 $join [expr {$pair_y - $pad_hi}] [expr {$join + 0.28}] [expr {$pair_y + $pad_hi}]
+rect metal1 $join [expr {$pair_y + $pad_lo}] [expr {[finger 0 4 $pair_pitch 3] + 0.145}] [expr {$pair_y + $pad_hi}]
+rect metal1 $join [expr {$pair_y - $pad_hi}] [expr {[finger 0 4 $pair_pitch 2] + 0.145}] [expr {$pair_y - $pad_lo}]
+rect metal1 [expr {$down - 0.145}] [expr {$pair_y - 19.45}] [expr {$down + 0.145}] [expr {$pair_y - $pad_lo}]
+via1 $down [expr {$pair_y - 19.2}]
 
 # pair drains and sources, each p-well tied to its source
 foreach x $pair_a {
+    set tie [expr {$x + $pair_half - 0.265}]
     via1 $x [expr {$pair_y + 3}]
-    vias $x 2 0.54 [expr {$pair_y - 1}] {0 2}
-    mcon [expr {$x + 1.11}] [expr {$pair_y - 1}]
-    via1 [expr {$x + 1.11}] [expr {$pair_y - 1}]
+    vias $x 2 $pair_pitch [expr {$pair_y - 1}] {0 2}
+    mcon $tie [expr {$pair_y - 1}]
+    via1 $tie [expr {$pair_y - 1}]
 }
-vias 0 4 0.54 [expr {$pair_y + 1}] {1 3}
-vias 0 4 0.54 [expr {$pair_y - 3}] {0 2 4}
-mcon 1.65 [expr {$pair_y - 3}]
-via1 1.65 [expr {$pair_y - 3}]
+set tie [expr {$centre_half - 0.265}]
+vias 0 4 $pair_pitch [expr {$pair_y + 1}] {1 3}
+vias 0 4 $pair_pitch [expr {$pair_y - 3}] {0 2 4}
+mcon $tie [expr {$pair_y - 3}]
+via1 $tie [expr {$pair_y - 3}]
 
 # neutralisation: gates joined over the left guard ring, every strip to its output
-foreach x $neut_x {
+foreach x $neut_a {
     rect metal1 [expr {$x - 1.67}] [expr {$pair_y - 17.89}] [expr {$x - 1.39}] [expr {$pair_y + 17.89}]
     rect metal1 [expr {$x - 1.67}] [expr {$pair_y + 17.66}] [expr {$x + 0.865}] [expr {$pair_y + 17.89}]
     rect metal1 [expr {$x - 1.67}] [expr {$pair_y - 17.89}] [expr {$x + 0.385}] [expr {$pair_y - 17.66}]
 }
-set x [lindex $neut_x 0]
+set x [lindex $neut_a 0]
 rect metal1 [expr {$x - 0.385}] [expr {$pair_y + 17.66}] [expr {$x - 0.095}] [expr {$pair_y + 19.45}]
 via1 [expr {$x - 0.24}] [expr {$pair_y + 19.2}]
-vias $x 4 0.48 [expr {$pair_y + 1}] {0 1 2 3 4}
-set x [lindex $neut_x 1]
+vias $x 4 $neut_pitch [expr {$pair_y + 1}] {0 1 2 3 4}
+set x [lindex $neut_a 1]
 rect metal1 [expr {$x - 0.865}] [expr {$pair_y - 19.45}] [expr {$x - 0.575}] [expr {$pair_y - 17.66}]
 via1 [expr {$x - 0.72}] [expr {$pair_y - 19.2}]
-vias $x 4 0.48 [expr {$pair_y + 3}] {0 1 2 3 4}
+vias $x 4 $neut_pitch [expr {$pair_y + 3}] {0 1 2 3 4}
 
 # rails of the pair row
-rect metal2 -10.4 [expr {$pair_y + 18.95}] 5.0 [expr {$pair_y + 19.45}]
-rect metal2 -1.1 [expr {$pair_y - 19.45}] 9.4 [expr {$pair_y - 18.95}]
-rect metal2 -4.8 [expr {$pair_y + 2.75}] 11.0 [expr {$pair_y + 3.25}]
-rect metal2 -10.8 [expr {$pair_y + 0.75}] 1.0 [expr {$pair_y + 1.25}]
-rect metal2 -5.9 [expr {$pair_y - 1.25}] 5.9 [expr {$pair_y - 0.75}]
+set edge [expr {$island + 0.035}]
+rect metal2 [expr {-$neut_x - 0.6}] [expr {$pair_y + 18.95}] 5.0 [expr {$pair_y + 19.45}]
+rect metal2 -1.1 [expr {$pair_y - 19.45}] [expr {$neut_x - 0.4}] [expr {$pair_y - 18.95}]
+rect metal2 -4.8 [expr {$pair_y + 2.75}] [expr {$neut_x + 1.2}] [expr {$pair_y + 3.25}]
+rect metal2 [expr {-$neut_x - 1.2}] [expr {$pair_y + 0.75}] 1.0 [expr {$pair_y + 1.25}]
+rect metal2 -$edge [expr {$pair_y - 1.25}] $edge [expr {$pair_y - 0.75}]
 rect metal2 -1.35 [expr {$pair_y - 3.25}] 2.8 [expr {$pair_y - 2.75}]
 
 # sp and sn down to the degeneration and the tails
@@ -240,7 +278,7 @@ rect metal3 [expr {$short_x + 0.85}] [expr {$short_y + 3}] [expr {$short_x + 1.2
 via2 [expr {$short_x + 1.05}] $rail_vdd
 
 # n-well ring of the deep n-well to vdd
-set band [expr {$pair_y + 11.75}]
+set band [expr {$pair_y + $island_h + 0.7}]
 rect nsubdiff -2.6 [expr {$band - 0.3}] 2.6 [expr {$band + 0.3}]
 rect nsubdiffcont -2.4 [expr {$band - 0.085}] 2.4 [expr {$band + 0.085}]
 rect locali -2.52 [expr {$band - 0.12}] 2.52 [expr {$band + 0.12}]
@@ -259,8 +297,8 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
-pin inp metal2 -10.4 [expr {$pair_y + 18.95}] -9.4 [expr {$pair_y + 19.45}]
-pin inn metal2 8.4 [expr {$pair_y - 19.45}] 9.4 [expr {$pair_y - 18.95}]
+pin inp metal2 [expr {-$neut_x - 0.6}] [expr {$pair_y + 18.95}] [expr {-$neut_x + 0.4}] [expr {$pair_y + 19.45}]
+pin inn metal2 [expr {$neut_x - 1.4}] [expr {$pair_y - 19.45}] [expr {$neut_x - 0.4}] [expr {$pair_y - 18.95}]
 pin outp metal2 -2 [expr {$rail_op - 0.25}] -1 [expr {$rail_op + 0.25}]
 pin outn metal2 -2 [expr {$rail_on - 0.25}] -1 [expr {$rail_on + 0.25}]
 pin rstb metal1 [expr {$short_x - 1.19}] [expr {$short_y - 1}] [expr {$short_x - 0.91}] [expr {$short_y + 1}]

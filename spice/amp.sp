@@ -12,12 +12,12 @@ xn1 outp inp outp vss sky130_fd_pr__nfet_01v8 w=57.8 l=0.15 as=16.762 ad=16.762 
 xn2 outn inn outn vss sky130_fd_pr__nfet_01v8 w=57.8 l=0.15 as=16.762 ad=16.762 ps=116.18 pd=116.18
 
 * tails, mirrored from the constant-gm reference
-xt1 sp vtail vss vss sky130_fd_pr__nfet_01v8 w=177.6 l=1 as=51.504 ad=51.504 ps=355.78 pd=355.78 $ 0.4 mA, 8 times the reference diode; wide for 0.1 V of saturation voltage
-xt2 sn vtail vss vss sky130_fd_pr__nfet_01v8 w=177.6 l=1 as=51.504 ad=51.504 ps=355.78 pd=355.78
+xt1 sp vtail vss vss sky130_fd_pr__nfet_01v8 w=266.4 l=1 as=77.256 ad=77.256 ps=533.38 pd=533.38 $ 0.4 mA, 1.33 times the reference diode; wide for 0.08 V of saturation voltage
+xt2 sn vtail vss vss sky130_fd_pr__nfet_01v8 w=266.4 l=1 as=77.256 ad=77.256 ps=533.38 pd=533.38
 
 * degeneration, two strips in parallel
-xrs00 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=15.06 $ stage gain 1.93 at tt with the real sampler and next stage
-xrs10 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=15.06
+xrs00 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=15.26 $ stage gain 1.93 at tt with the real sampler and next stage
+xrs10 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=15.26
 
 * loads, two strips in series a side
 xla00 vdd la01 vss sky130_fd_pr__res_high_po w=5.73 l=10.85 $ 0.55 V drop at tt

@@ -4,25 +4,27 @@
 * Diffusion areas are those of the drawn fingers, which share their inner strips.
 
 * input pair, each in its own p-well with the body at its source
-xm1 outn inp sp sp sky130_fd_pr__nfet_01v8 w=80 l=0.25 as=23.2 ad=11.6 ps=162.32 pd=81.16 $ standard threshold and 20 um2, for 3 sigma offset under 8 mV
-xm2 outp inn sn sn sky130_fd_pr__nfet_01v8 w=80 l=0.25 as=17.4 ad=11.6 ps=121.74 pd=81.16
+* Standard threshold at l = 0.25: the same width at l = 0.2 read 9.8 mV of offset at three sigma,
+* because the kit's mismatch at l = 0.2 is larger than at 0.25.
+xm1 outn inp sp sp sky130_fd_pr__nfet_01v8 w=100 l=0.25 as=29 ad=14.5 ps=202.32 pd=101.16 $ 25 um2, 6.2 mV of offset at three sigma
+xm2 outp inn sn sn sky130_fd_pr__nfet_01v8 w=100 l=0.25 as=21.75 ad=14.5 ps=151.74 pd=101.16
 
 * neutralisation: each gate's overlap to the far output
-* Sized past the pair's own Cgd, so the Miller charge is cancelled and the top plate
-* carries little MOS capacitance, which would not follow the MIM capacitors' corner.
-xn1 outp inp outp vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 as=25.375 ad=25.375 ps=106.45 pd=106.45 $ 1.75 times the pair's width
+xn1 outp inp outp vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 as=25.375 ad=25.375 ps=106.45 pd=106.45 $ 1.4 times the pair's width; more slows settling and adds to the cubic term
 xn2 outn inn outn vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 as=25.375 ad=25.375 ps=106.45 pd=106.45
 
 * tails, mirrored from the constant-gm reference
-xt1 sp vtail vss vss sky130_fd_pr__nfet_01v8 w=399.6 l=1 as=77.256 ad=57.942 ps=469.22 pd=401.1 $ 0.9 mA, 18 times the reference diode; wide for 0.1 V of saturation voltage
-xt2 sn vtail vss vss sky130_fd_pr__nfet_01v8 w=399.6 l=1 as=77.256 ad=57.942 ps=469.22 pd=401.1
+* The tails run 15% above the current of a 0.55 V load drop, so the output swing is a smaller
+* part of the pair's current and the pair compresses less.
+xt1 sp vtail vss vss sky130_fd_pr__nfet_01v8 w=689.4 l=1 as=133.284 ad=99.963 ps=923.84 pd=692.88 $ 1.03 mA at tt; wide so the sources' common mode moves the gain little
+xt2 sn vtail vss vss sky130_fd_pr__nfet_01v8 w=689.4 l=1 as=133.284 ad=99.963 ps=923.84 pd=692.88
 
 * degeneration, two strips in parallel
-xrs00 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=7.17 $ stage gain 1.93 at tt with the real sampler and next stage
-xrs10 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=7.17
+xrs00 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=7.3 $ extracted stage gain 1.925, 1.953 and 1.929 at ss_cold, tt and ff_hot
+xrs10 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=7.3
 
 * loads, two strings of two strips a side
-xla00 vdd la01 vss sky130_fd_pr__res_high_po w=5.73 l=9.5 $ 0.55 V drop at tt
+xla00 vdd la01 vss sky130_fd_pr__res_high_po w=5.73 l=9.5 $ 0.63 V drop at tt
 xla01 la01 outn vss sky130_fd_pr__res_high_po w=5.73 l=9.5
 xla10 vdd la11 vss sky130_fd_pr__res_high_po w=5.73 l=9.5
 xla11 la11 outn vss sky130_fd_pr__res_high_po w=5.73 l=9.5

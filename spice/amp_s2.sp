@@ -12,12 +12,12 @@ xn1 outp inp outp vss sky130_fd_pr__nfet_01v8 w=86.7 l=0.15 as=25.143 ad=25.143 
 xn2 outn inn outn vss sky130_fd_pr__nfet_01v8 w=86.7 l=0.15 as=25.143 ad=25.143 ps=173.98 pd=173.98
 
 * tails, mirrored from the constant-gm reference
-xt1 sp vtail vss vss sky130_fd_pr__nfet_01v8 w=266.4 l=1 as=77.256 ad=77.256 ps=533.38 pd=533.38 $ 0.6 mA, 12 times the reference diode; wide for 0.1 V of saturation voltage
-xt2 sn vtail vss vss sky130_fd_pr__nfet_01v8 w=266.4 l=1 as=77.256 ad=77.256 ps=533.38 pd=533.38
+xt1 sp vtail vss vss sky130_fd_pr__nfet_01v8 w=399.6 l=1 as=115.884 ad=115.884 ps=799.78 pd=799.78 $ 0.6 mA, twice the reference diode; wide for 0.08 V of saturation voltage
+xt2 sn vtail vss vss sky130_fd_pr__nfet_01v8 w=399.6 l=1 as=115.884 ad=115.884 ps=799.78 pd=799.78
 
 * degeneration, two strips in parallel
-xrs00 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=10.63 $ stage gain 1.93 at tt with the real sampler and next stage
-xrs10 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=10.63
+xrs00 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=10.77 $ stage gain 1.93 at tt with the real sampler and next stage
+xrs10 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=10.77
 
 * loads, two strings of three strips a side
 xla00 vdd la01 vss sky130_fd_pr__res_high_po w=5.73 l=9.5 $ 0.55 V drop at tt

@@ -15,8 +15,11 @@ xm3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=4
 xm4 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * tail gate line, a diode at the tails' own length
-xm5 vtail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xmt vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=22.2 l=1 as=6.438 ad=6.438 ps=44.98 pd=44.98 $ 50 uA, tails are 18, 12 and 8 times wider
+* The line runs at six times the core's current because the tails hang tens of picofarads of
+* gate on it. At 50 uA the kick from the first clock edges took about 10 ns to settle, and the
+* stage-1 calibration points, taken in the first cycles, read up to 1.4% low.
+xm5 vtail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 as=34.8 ad=34.8 ps=240.58 pd=240.58 $ 300 uA
+xmt vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=199.8 l=1 as=57.942 ad=57.942 ps=400.18 pd=400.18 $ tails are 3.45, 2 and 1.33 times wider
 
 * start-up: st is pulled up until the tail line carries current, and pulls vbp down
 xs1 st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ about 1 uA pull-up

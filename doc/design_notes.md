@@ -210,6 +210,27 @@ to 11%. Magic counts the neutraliser's diffusion about twice, because its source
 one net (96 um2 extracted against about 55 um2 drawn); correcting that by hand cut tau1 by
 4.5%. The inputs carry 25 and 21 fF of wiring, which gives 0.2 mV of offset.
 
+**Residue fit missed on the extracted stage 1.** With every stage-1 leaf drawn, the CI run of
+2026-12-20 read a residue fit of 1.675 LSB at ss_cold against 0.75. Two causes were found.
+The tail gate line ran at 50 uA and carries the gates of all twelve tails, tens of picofarads;
+the first clock edges kick it, it took about 10 ns to settle, and the calibration points a, b
+and c, taken in the first cycles, read low. Two scratch residue runs on the schematic at ss_cold
+with the same tails give the size: with the line at 50 uA point a read 0.4822 V and the fit
+2.107 LSB, with it at 300 uA point a read 0.4950 V and the fit 0.351 LSB. The line now runs at
+300 uA (xm5 120 um, diode 199.8 um), and the tails are 3.45, 2 and 1.33 times the diode. The
+second cause is the pair's compression at the ends of the range (cubic term -3.6% at ss_cold on
+the schematic): the stage-1 tails now run 15% above the current of a 0.55 V load drop, 1.03 mA
+at tt with a 0.63 V drop, so the output swing is a smaller part of the pair's current.
+
+A first pair of 100/0.2 at that current read 0.365 LSB (extracted stage 1 at ss_cold) but 9.80 mV
+of offset at three sigma (amplifier_offset bench at tt, 30 samples). The pair is 100/0.25
+(25 um2): 6.20 mV at three sigma (sigma 2.05 mV) and a stage-gain sigma of 0.030 under mismatch.
+The degeneration strips were set against the extracted amplifier: at 7.85 um the stage-1 gains
+read 1.838, 1.863 and 1.867 at ss_cold, tt and ff_hot (amplifier bench, extracted amp_s1), below
+the window; at 7.3 um with the final pair they read 1.925, 1.953 and 1.929, with a cubic term of
+-3.2% at ss_cold. The extracted stage 1 now reads a residue fit of 0.385 LSB at ss_cold (stage
+gain 1.939, thresholds +-132.8 mV; residue bench of the stage_s1 configuration, 2026-12-21).
+
 **Bench switches distorting the result.** lvt NMOS top-plate switches with the body at vss had
 negative overdrive at VTOP at ss_cold, about 5 kohm, and left a 1 to 2 ns settling tail. The
 amplifier bench's own switches now have their body at VTOP.
@@ -247,6 +268,31 @@ offset (b + c)/2 of stage 1 came out at 5 eighths, while 1 eighth gives a mean o
 Points b and c are single conversions, each quantised by the back end to within half a flash
 step (about 4.5 eighths), so the offset carries up to that error into every code. It is part
 of the single-shot point error in the SNDR budget and is left to the model.
+
+## Transistor count
+
+The converter has 575 MOS (converter bench, mos_count) against the specification's "near 300":
+comparators 255 (15 of 17), samplers 112 (stage 1 46, stage 2 30, stages 3 to 6 9 each), sub-DAC
+drivers 72 (12 a stage), amplifiers 42 (7 a stage), clock generator 40, line buffers 28, bias 12
+and threshold chains 14 (7 in each of stage and flash chains). The count below is an estimate from
+the netlists, not a drawn or simulated design.
+
+The floor of this architecture, with each function at its smallest known form, is about 450:
+a StrongARM with two input pairs for its differential threshold needs 11 MOS (four inputs, tail,
+four latch devices, two resets), so 15 of them are 165; the samplers stay at 112, since the
+stage-1 bootstrap and the gated steering of stages 1 and 2 carry the calibration; the DACs
+lose their complement inverters only where the redundancy covers the offset that the cut
+brings (stages 3 to 6, 16 MOS, see Sub-DAC above), 56; and amplifiers 42, clock generator 40,
+line buffers 28, bias 12 and chains 14 stay. That sums to 469. A lighter comparator for stages
+3 to 6 and the flash, whose thresholds may be off by tens of millivolts within the
+redundancy (one pair with the threshold as a capacitive offset, about 9 MOS), takes 22 more
+off, to about 447.
+
+A count near 300 would need functions that this architecture keeps separately to be shared
+or removed: for example one comparator pair a stage with its threshold switched, the DAC
+driven straight from the latch nodes in every stage with the offset that brings, or
+unbootstrapped samplers in stage 2, each of which costs a row or the calibration's accuracy.
+None was taken; mos_count stays listed with its figure.
 
 ## Layout
 
