@@ -196,7 +196,9 @@ old design read 8.96 mV and an nfet_01v8 pair of 65/0.2 read 9.09 mV: the standa
 device's mismatch at l = 0.2 is only about 20% better than the lvt's. The pair is now 80/0.25
 (20 um2), and the row reads 7.35 mV (sigma 2.38 mV, amplifier_offset bench at tt). Loads,
 tails and top-plate switches add about 0.7, 0.44 and 0.4 mV sigma at the stage input. Mismatch
-also spreads the stage gain with sigma 0.038, mostly through the small reference devices.
+also spreads the stage gain with sigma 0.038, mostly through the small reference devices. That
+pair was later replaced with 100/0.25 at a higher current (see Residue fit missed on the
+extracted stage 1).
 
 **Settling slower with the larger pair.** tau at ss_cold is 0.76 ns in stage 1 and 0.87 ns in
 stage 3 (amplifier bench), against 0.40 ns in the Incaline architecture (section Stage). The
