@@ -148,4 +148,84 @@ that held, its fix, and the run or test that covers it. Figures are those of the
      - The 8 mV amplifier offset limit was never checked with mismatch.
      - eats the margin
      - Fixed-seed mismatch bench of the amplifier's input offset, three sigma held to 8 mV.
-     - amplifier_offset bench, row amp_offset: 9.6 mV, still open
+     - amplifier_offset bench, row amp_offset: 6.20 mV at three sigma with the 100/0.25 pair
+       (R9)
+   * - R7
+     - The stage gains spanned 1.822 (ff_hot) to 1.965 (ss_cold); with radix-2 weights the back end
+       loses about 2 dB of SNDR at 1.822.
+     - blocks the SNDR row at ff_hot
+     - Window of 1.88 to 1.98 at every corner and crossing: nfet_01v8 pairs, neutralisers past the
+       pair's Cgd, reference at l = 0.5; stages 3 to 6 weighted in the logic at their nominal gain
+       of 1.93.
+     - amplifier bench: 1.909 to 1.953 at the sign-off corners (stage 1 extracted), 1.897 to 1.974
+       at the crossings (make crossings, doc/crossings.md); logic_reset and the converter bench
+       with the new weights
+   * - R8
+     - Steered samples read 0.22 to 0.55% high in stage 1 and 0.48 to 1.05% in stage 2, so every
+       pixel carries that gain error through the calibration.
+     - eats the SNDR margin
+     - Series res_high_po in each steering path and graded lvt steering switches, no MOS added; the
+       bar of 0.1% is still missed.
+     - sampler bench (s1_steer_gain_pct, s2_steer_gain_pct), at the crossings too; listed as
+       steered_samples
+   * - R9
+     - Amplifier offset read 9.6 mV at three sigma against 8 mV.
+     - eats the margin of point a
+     - Standard-threshold pair of 100/0.25 (25 um2); at l = 0.2 the same width read 9.8 mV.
+     - row amp_offset, amplifier_offset bench on the extracted amp_s1 and sampler_s1, 30 samples
+   * - R10
+     - The start-up bench passed with the start-up device removed, because leakage starts the
+       reference on a 10 us ramp.
+     - hides a dead chip
+     - A copy of the bias starts from its zero-current state through .ic on a steady supply; the
+       bench reports the case farther from 1.
+     - startup bench (1.00 at every corner and crossing); fault bias_no_startup caught by
+       bias_startup
+   * - R11
+     - A fault planted in a leaf's schematic no longer reaches the circuit once the leaf runs from
+       its layout.
+     - hides a fault
+     - The threshold-sign slip moved to stage_s1's wiring, which stays schematic; a layout fault (a
+       missing latch via in the comparator script) is caught by LVS.
+     - faults stage_s1_threshold_sign (row residue_fit) and comparator_layout_latch_via (lvs,
+       comparator configuration)
+   * - R12
+     - The converter has 575 MOS against "near 300".
+     - misses a requirement
+     - The sub-DAC's complement inverters were cut in a trial and kept, because the load that
+       balances the latch is a copy of the one removed; the floor of the architecture is about 450.
+     - converter bench mos_count; Design notes, section Transistor count; listed as mos_count
+   * - R13
+     - The sign-off corners do not cross supply with temperature, nor passives with transistors.
+     - may hide a failure
+     - Each block's shortest bench at five crossings, run by make crossings outside CI.
+     - doc/crossings.md: every block works; flash thresholds listed as flash_threshold_crossings
+   * - R14
+     - The first drawn comparator decided wrongly at tt: hundredths of a femtofarad of imbalance
+       between the latch nodes' couplings, and 12 fF of wiring on each, slowed or flipped it.
+     - blocks the comparator row
+     - Compact redraw with mirror-image crossings (worst imbalance 0.015 fF); 4.29 fF on each latch
+       node.
+     - row comparator_decision on the extracted comparator in the comparator and incaline
+       configurations; little margin at 1.35 V, listed as comparator_margin
+   * - R15
+     - Top-plate tracks side by side in the first capacitor array cost a tenth of Cs/Ct, and the
+       DAC halves' couplings were not an eighth of Cs's.
+     - breaks the calibration's d = +-1 segments
+     - Identical tiles, one side a row, a metal4 ring of each unit's own bottom plate, and the
+       array drawn twice half a turn apart.
+     - row residue_fit on the extracted stage 1 (stage_s1 configuration)
+   * - R16
+     - The tail gate line at 50 uA carries the gates of all twelve tails and is kicked by the
+       first clock edges, so the calibration points, taken in the first cycles, read low (point a
+       2.6% low at ss_cold).
+     - blocks the residue_fit row
+     - The line runs at 300 uA.
+     - row residue_fit; two scratch residue runs at ss_cold (fit 2.107 LSB with the line at 50 uA,
+       0.351 LSB at 300 uA, Design notes, section Amplifiers and bias)
+   * - R17
+     - The stage-1 pair compressed at the ends of the range (cubic term -3.6% at ss_cold).
+     - eats the residue_fit margin
+     - Tails at 1.03 mA, 15% above the current of a 0.55 V load drop.
+     - row residue_fit on the extracted stage 1; amplifier bench cubic1 (-3.2% at ss_cold
+       extracted)

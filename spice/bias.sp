@@ -16,8 +16,8 @@ xm4 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=4
 
 * tail gate line, a diode at the tails' own length
 * The line runs at six times the core's current because the tails hang tens of picofarads of
-* gate on it. At 50 uA the kick from the first clock edges took about 10 ns to settle, and the
-* stage-1 calibration points, taken in the first cycles, read up to 1.4% low.
+* gate on it. At 50 uA the first clock edges kicked it, and the stage-1 calibration points, taken
+* in the first cycles, read low (point a 2.6% low at ss_cold, residue bench on the schematic).
 xm5 vtail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 as=34.8 ad=34.8 ps=240.58 pd=240.58 $ 300 uA
 xmt vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=199.8 l=1 as=57.942 ad=57.942 ps=400.18 pd=400.18 $ tails are 3.45, 2 and 1.33 times wider
 

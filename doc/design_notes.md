@@ -215,8 +215,8 @@ one net (96 um2 extracted against about 55 um2 drawn); correcting that by hand c
 **Residue fit missed on the extracted stage 1.** With every stage-1 leaf drawn, the CI run of
 2026-12-20 read a residue fit of 1.675 LSB at ss_cold against 0.75. Two causes were found.
 The tail gate line ran at 50 uA and carries the gates of all twelve tails, tens of picofarads;
-the first clock edges kick it, it took about 10 ns to settle, and the calibration points a, b
-and c, taken in the first cycles, read low. Two scratch residue runs on the schematic at ss_cold
+the first clock edges kick it, and the calibration points a, b and c, taken in the first
+cycles, read low. Two scratch residue runs on the schematic at ss_cold
 with the same tails give the size: with the line at 50 uA point a read 0.4822 V and the fit
 2.107 LSB, with it at 300 uA point a read 0.4950 V and the fit 0.351 LSB. The line now runs at
 300 uA (xm5 120 um, diode 199.8 um), and the tails are 3.45, 2 and 1.33 times the diode. The
