@@ -26,7 +26,7 @@ Each figure is from one run; none is judged by the sign-off, and CI does not run
 | amplifier, stage-1 cubic term | | -1.36% | -1.76% | -2.39% | -1.77% | -1.69% |
 | amplifier, tau stage 1 / stage 3 (ns) | 0.40 (Incaline architecture, section Stage) | 0.71 / 0.75 | 0.67 / 0.70 | 0.64 / 0.67 | 0.57 / 0.61 | 0.82 / 0.85 |
 | sampler, stage-1 ratio | | 0.6418 | 0.6441 | 0.6454 | 0.6357 | 0.6503 |
-| sampler, steered against normal, stage 1 / stage 2 | within 0.1% | -0.20% / +0.26% | -0.23% / +0.24% | -0.20% / +0.17% | -0.17% / +0.21% | -0.21% / +0.19% |
+| sampler, steered against normal, stage 1 / stage 2 | within 0.1% (tt, ss_cold, ff_hot: -0.20, -0.19, -0.25% / +0.22, +0.21, +0.27%) | -0.20% / +0.26% | -0.23% / +0.24% | -0.20% / +0.17% | -0.17% / +0.21% | -0.21% / +0.19% |
 | sampler, stage-1 gate drive (V) | | 1.35 | 1.39 | 1.57 | 1.29 | 1.60 |
 | clockgen, settling window (ns) | at least 1.9 | 2.56 | 2.69 | 2.83 | 2.76 | 2.63 |
 | clockgen, comparator reset after the capturing edge (ns) | | 1.12 | 0.85 | 0.66 | 1.12 | 0.74 |
