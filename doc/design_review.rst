@@ -6,7 +6,7 @@ cases through it: headroom, range, start-up and stability at the worst corner wi
 loads, the logic's sequences, and the CPU time of the longest run. A second reading of the
 architecture and the specification added the cases R1 to R6. The table keeps each finding
 that held, its fix, and the run or test that covers it. Figures are those of the CI run of
-2026-12-20 unless another bench is named.
+2026-12-21 unless another bench is named.
 
 .. list-table::
    :header-rows: 1
@@ -23,16 +23,17 @@ that held, its fix, and the run or test that covers it. Figures are those of the
      - blocks conversion
      - A = gm RL/(1 + n gm Rs/2) with the top-plate parasitics counted, A near 2.8, pair in
        its own p-well with the body at its source.
-     - converter bench prints each stage's gain as the calibration sees it (1.94 and 1.94 at
-       tt); residue bench (stage gain 1.99 at ss_cold, fit error 0.67 LSB)
+     - converter bench prints each stage's gain as the calibration sees it (1.88 and 1.92 at
+       tt); residue bench on the extracted stage 1 (stage gain 1.94 at ss_cold, fit error
+       0.385 LSB)
    * - 2
      - A fixed tail current lets gm/I and the poly sheet resistance move the gain +8% at
        ss_cold and -9% at ff_hot, so the back end overflows or the raw step doubles.
      - blocks conversion and SNDR
      - Tails from a constant-gm reference whose resistor is res_high_po matched to the loads,
        with a start-up circuit.
-     - converter at every corner (1 LSB); amplifier bench (gains 1.822 to 1.965 over corners,
-       wider than the +-1.5% planned, listed as gain_window); startup bench (ratio 1.00)
+     - converter at every corner (2 LSB); amplifier bench (gains 1.909 to 1.958 over the
+       sign-off corners and 1.897 to 1.974 at the crossings, see R7); startup bench (ratio 1.00)
    * - 3
      - The SNDR budget left out the raw step (2/G)^6 of gains under 2, about 1.4 LSB.
      - blocks SNDR
@@ -49,22 +50,22 @@ that held, its fix, and the run or test that covers it. Figures are those of the
      - blocks the comparator row
      - Each latch node drives one equal inverter inside the comparator; the DAC hangs on the
        inverter outputs.
-     - comparator bench with the real DAC, both polarities (0.77 ns at ss_cold); the planted
-       fault comparator_threshold_sign
+     - comparator bench with the real DAC, both polarities (extracted, 1.087 ns at ss_cold);
+       the planted fault stage_s1_threshold_sign
    * - 6
      - At ss, 1.7 V, -20 C the top-plate switch at VTOP = 1.0 V, PMOS inputs near 0.9 V and an
        NMOS to 0.85 V have no overdrive.
      - blocks conversion at ss_cold
      - Switch table with 0.15 V of overdrive at ss_cold, lvt top-plate switches, CMOS inputs
        and shorts, VCAL moved to 0.30 to 0.55 V.
-     - converter at ss_cold (1 LSB); overdrive table in the design notes, where two switches
+     - converter at ss_cold (2 LSB); overdrive table in the design notes, where two switches
        have 0.14 V (listed as switch_overdrive)
    * - 7
      - A single-device short in stage 2 must pass 1.3 V in normal samples and 0.3 to 0.55 V in
        steered ones.
      - blocks SNDR
      - CMOS short.
-     - converter (stage-2 gain read back as 1.88 to 1.94); sampler bench
+     - converter (stage-2 gain read back as 1.92 at every corner); sampler bench
    * - 8
      - A steering line held for a whole clock drives the bottom plates during the short, so the
        points come out about a third low.
@@ -88,20 +89,20 @@ that held, its fix, and the run or test that covers it. Figures are those of the
        so an offset of 25 mV at G = 1.97 overflows.
      - eats the margin
      - Gain 1.93 +-1.5%, amplifier input offset under 8 mV at 3 sigma.
-     - amplifier_offset bench and its row amp_offset (see R6); point a at 0.98 Vref in the
+     - amplifier_offset bench and its row amp_offset (see R6); point a at 0.95 Vref in the
        residue bench at ss_cold
    * - 12
      - ph2d is an RC delay and ph2e is not, so at ss_cold the settling window shrinks.
      - eats a margin
      - The delayed phase starts from the latch edge; window at least 1.9 ns at ss_cold.
-     - clockgen bench (window_ns 2.33 at ss_cold); amplifier tau at ss_cold is still 0.54 to
-       0.70 ns against 0.40 ns, listed as settling_tau
+     - clockgen bench (window_ns 2.33 at ss_cold); amplifier tau at ss_cold is still 0.68 to
+       0.89 ns against 0.40 ns, listed as settling_tau
    * - 13
      - Rs and the split tails raise amplifier noise to about 150 uV at the input, about 300 uV
        in total.
      - misses a stretch row
      - Budget of 300 uV, stretch row expected unmet.
-     - noise bench (460 uV at tt, 549 uV at ff_hot, an estimate)
+     - noise bench (392.2 uV at tt, 456.9 uV at ff_hot, an estimate)
    * - 14
      - Comparators, gated steering, balanced DACs, CMOS switches and the clock generator come
        to about 420 MOS against "near 300".

@@ -230,7 +230,9 @@ of offset at three sigma (amplifier_offset bench at tt, 30 samples). The pair is
 The degeneration strips were set against the extracted amplifier: at 7.85 um the stage-1 gains
 read 1.838, 1.863 and 1.867 at ss_cold, tt and ff_hot (amplifier bench, extracted amp_s1), below
 the window; at 7.3 um with the final pair they read 1.925, 1.953 and 1.929, with a cubic term of
--3.2% at ss_cold. The extracted stage 1 now reads a residue fit of 0.385 LSB at ss_cold (stage
+-3.2% at ss_cold. Over the three stages, the sign-off corners and the five crossings the gains
+now span 1.897 to 1.974 (amplifier bench and make crossings, 2026-12-21, doc/crossings.md).
+The extracted stage 1 now reads a residue fit of 0.385 LSB at ss_cold (stage
 gain 1.939, thresholds +-132.8 mV; residue bench of the stage_s1 configuration, 2026-12-21).
 
 **Bench switches distorting the result.** lvt NMOS top-plate switches with the body at vss had
