@@ -212,4 +212,5 @@ configurations side by side (incaline on 6 cores, stage_s1 and comparator on one
 incaline's spec check took 1269 s and its fault check 367 s; stage_s1 took 426 s for its
 residue run and comparator 64 s. Each converter run (80 cycles with the logic in d_cosim, one
 ngspice thread, extracted stage 1) took 1215 s at tt, 1217 s at ss_cold and 1264 s at ff_hot,
-side by side with the other benches.
+side by side with the other benches. A second CI run of the same day on the commit that added
+these documents gave the same figures in 1272 s (converter runs 916 to 941 s).
