@@ -31,41 +31,32 @@ proc vwire {layer x y1 y2 {half 0.1}} {
     both $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
-# vias with their metal pads, at x y and -x y, or at x y alone
-proc via1 {x y {mirror 1}} {
+# centred rectangles {layer half-width half-height} at x y and -x y, or at x y alone
+proc stack {x y mirror shapes} {
     foreach side [expr {$mirror ? {-1 1} : {1}}] {
         set xs [expr {$side * $x}]
-        rect m1 [expr {$xs - 0.13}] [expr {$y - 0.16}] [expr {$xs + 0.13}] [expr {$y + 0.16}]
-        rect m2 [expr {$xs - 0.13}] [expr {$y - 0.16}] [expr {$xs + 0.13}] [expr {$y + 0.16}]
-        rect via1 [expr {$xs - 0.13}] [expr {$y - 0.13}] [expr {$xs + 0.13}] [expr {$y + 0.13}]
+        foreach shape $shapes {
+            lassign $shape layer hx hy
+            rect $layer [expr {$xs - $hx}] [expr {$y - $hy}] [expr {$xs + $hx}] [expr {$y + $hy}]
+        }
     }
+}
+
+# vias with their metal pads
+proc via1 {x y {mirror 1}} {
+    stack $x $y $mirror {{m1 0.13 0.16} {m2 0.13 0.16} {via1 0.13 0.13}}
 }
 
 proc via2 {x y {mirror 1}} {
-    foreach side [expr {$mirror ? {-1 1} : {1}}] {
-        set xs [expr {$side * $x}]
-        rect m2 [expr {$xs - 0.14}] [expr {$y - 0.19}] [expr {$xs + 0.14}] [expr {$y + 0.19}]
-        rect m3 [expr {$xs - 0.19}] [expr {$y - 0.19}] [expr {$xs + 0.19}] [expr {$y + 0.19}]
-        rect via2 [expr {$xs - 0.14}] [expr {$y - 0.14}] [expr {$xs + 0.14}] [expr {$y + 0.14}]
-    }
+    stack $x $y $mirror {{m2 0.14 0.19} {m3 0.19 0.19} {via2 0.14 0.14}}
 }
 
 proc via3 {x y {mirror 1}} {
-    foreach side [expr {$mirror ? {-1 1} : {1}}] {
-        set xs [expr {$side * $x}]
-        rect m3 [expr {$xs - 0.19}] [expr {$y - 0.19}] [expr {$xs + 0.19}] [expr {$y + 0.19}]
-        rect m4 [expr {$xs - 0.2}] [expr {$y - 0.2}] [expr {$xs + 0.2}] [expr {$y + 0.2}]
-        rect via3 [expr {$xs - 0.16}] [expr {$y - 0.16}] [expr {$xs + 0.16}] [expr {$y + 0.16}]
-    }
+    stack $x $y $mirror {{m3 0.19 0.19} {m4 0.2 0.2} {via3 0.16 0.16}}
 }
 
 proc mcon {x y {mirror 1}} {
-    foreach side [expr {$mirror ? {-1 1} : {1}}] {
-        set xs [expr {$side * $x}]
-        rect li [expr {$xs - 0.085}] [expr {$y - 0.085}] [expr {$xs + 0.085}] [expr {$y + 0.085}]
-        rect mcon [expr {$xs - 0.085}] [expr {$y - 0.085}] [expr {$xs + 0.085}] [expr {$y + 0.085}]
-        rect m1 [expr {$xs - 0.115}] [expr {$y - 0.145}] [expr {$xs + 0.115}] [expr {$y + 0.145}]
-    }
+    stack $x $y $mirror {{li 0.085 0.085} {mcon 0.085 0.085} {m1 0.115 0.145}}
 }
 
 # A generated device with its diffusion centred at x y and its gate contacts on the top
