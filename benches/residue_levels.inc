@@ -1,4 +1,4 @@
-* residue bench input staircase, written by benches/residue_levels.py; do not edit
+* residue bench input staircase, written by model/residue_levels.py; do not edit
 vstep_p sp 0 pwl(
 + 0.000000e+00 0.900000
 + 1.605000e-08 0.900000

@@ -87,14 +87,14 @@ def sndr_db(codes, cycles):
     return float(10 * np.log10(signal / rest))
 
 
-def two_segment_fit_error(levels, digits, residues, point_a, point_b, point_c):
-    """Largest error of residues against the calibration's two-segment fit, in input LSB.
+def two_segment_fit_errors(levels, digits, residues, point_a, point_b, point_c):
+    """Error of each residue against the calibration's two-segment fit, in input LSB, signed.
 
     The fit is the correction's own, built from the three calibration points alone:
     offset o = (b + c)/2, inner half-span b' = (b - c)/2, outer point a' = a - o, a straight
     segment from o to b' + o for inputs up to Vref/4 and another on to a' + o at Vref/2,
     mirrored about o for negative residues. Each residue is mapped back to the stage input
-    through the fit, its digit's d Vref/2 is added, and the result is compared with its level.
+    through the fit, its digit's d Vref/2 is added, and the level is subtracted from the result.
     """
     levels, residues = _finite("the levels", levels), _finite("the residues", residues)
     digits = _finite("the digits", digits)
@@ -112,7 +112,12 @@ def two_segment_fit_error(levels, digits, residues, point_a, point_b, point_c):
     m = np.abs(y)
     v = np.where(m <= inner, m * (vref / 4) / inner, vref / 4 + (m - inner) * (vref / 4) / (outer - inner))
     estimate = digits * vref / 2 + np.sign(y) * v
-    return float(np.max(np.abs(estimate - levels)) / LSB)
+    return (estimate - levels) / LSB
+
+
+def two_segment_fit_error(levels, digits, residues, point_a, point_b, point_c):
+    """Largest |error| of residues against the calibration's two-segment fit, in input LSB."""
+    return float(np.max(np.abs(two_segment_fit_errors(levels, digits, residues, point_a, point_b, point_c))))
 
 
 def decision_thresholds(levels, digits):
@@ -133,6 +138,31 @@ def decision_thresholds(levels, digits):
         raise ValueError("the digits never step from -1 to 0 or from 0 to +1")
     return ((levels[lower[0]] + levels[lower[0] + 1]) / 2,
             (levels[upper[-1]] + levels[upper[-1] + 1]) / 2)
+
+
+def digit_step(levels, digits, below, above, margin):
+    """Input level at which a stage's digit steps from `below` to `above` inside one window of levels.
+
+    The step lies midway between the highest level read as `below` and the lowest read as
+    `above`. The window must hold both digits and no other, and reach at least `margin`
+    past the step on each side.
+    """
+    levels, digits = _finite("the levels", levels), _finite("the digits", digits)
+    if levels.shape != digits.shape:
+        raise ValueError("levels and digits differ in length")
+    if not below < above:
+        raise ValueError(f"a digit steps up, not from {below} to {above}")
+    foreign = sorted(set(digits[(digits != below) & (digits != above)].tolist()))
+    if foreign:
+        raise ValueError(f"the window holds digit {foreign[0]:+g}, which is neither {below:+d} nor {above:+d}")
+    for digit in (below, above):
+        if not np.any(digits == digit):
+            raise ValueError(f"no level of the window reads digit {digit:+d}")
+    step = (levels[digits == below].max() + levels[digits == above].min()) / 2
+    short = min(step - levels.min(), levels.max() - step)
+    if short < margin:
+        raise ValueError(f"the window reaches only {short * 1e3:.2f} mV past its step at {step * 1e3:.2f} mV")
+    return float(step)
 
 
 def noise_uv(terms):

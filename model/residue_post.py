@@ -1,21 +1,20 @@
-"""Figures of the residue bench: stage 1 against the calibration's own two-segment fit."""
+"""Figures of the residue benches: stage 1 against the calibration's own two-segment fit."""
 
+import argparse
+import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import measure
-from .runs import read_log, read_waves, report, run_folder
-
-PERIOD = 8e-9
-EDGE_0 = 17.05e-9
-POINT_CYCLES = (0, 1, 2)          # steered samples a, b, c
-LEVEL_CYCLES = range(3, 68)       # 65 levels
+from . import measure, residue_levels
+from .residue_levels import EDGE_0, PERIOD, POINT_CYCLES
+from .runs import read_log, read_waves, report
 
 
-def main(folder):
+def main(folder, level_set):
     folder = Path(folder)
+    level_cycles = residue_levels.level_cycles(level_set)
     supply = read_log(folder / "run.log")["supply"]
     waves = read_waves(folder / "waves.txt")
     time = waves["time"]
@@ -32,7 +31,7 @@ def main(folder):
     up = {cycle_of(t): float(np.interp(t, time, waves["v(c1u)"])) > supply / 2 for t in taken}
     down = {cycle_of(t): float(np.interp(t, time, waves["v(c1d)"])) > supply / 2 for t in taken}
 
-    missing = [c for c in (*POINT_CYCLES, *LEVEL_CYCLES) if c not in out or c not in level]
+    missing = [c for c in (*POINT_CYCLES, *level_cycles) if c not in out or c not in level]
     if missing:
         raise ValueError(f"no sample or residue in cycles {missing[:5]}")
     held = [c for c in POINT_CYCLES if up[c] or down[c]]
@@ -40,25 +39,44 @@ def main(folder):
         raise ValueError(f"stage 1 decided in steered cycles {held}, so its comparators were not held")
 
     point_a, point_b, point_c = (out[c] for c in POINT_CYCLES)
-    levels = np.array([level[c] for c in LEVEL_CYCLES])
-    digits = np.array([int(up[c]) - int(down[c]) for c in LEVEL_CYCLES])
-    residues = np.array([out[c] for c in LEVEL_CYCLES])
-    error = measure.two_segment_fit_error(levels, digits, residues, point_a, point_b, point_c)
-    threshold_down, threshold_up = measure.decision_thresholds(levels, digits)
+    levels = np.array([level[c] for c in level_cycles])
+    digits = np.array([int(up[c]) - int(down[c]) for c in level_cycles])
+    residues = np.array([out[c] for c in level_cycles])
+    errors = measure.two_segment_fit_errors(levels, digits, residues, point_a, point_b, point_c)
+    worst = int(np.argmax(np.abs(errors)))
+
+    # each window must show its own threshold with levels well past it on both sides
+    if level_set == "window":
+        lower = slice(0, len(residue_levels.LOWER_WINDOW))
+        upper = slice(lower.stop, None)
+        threshold_down = measure.digit_step(levels[lower], digits[lower], -1, 0, residue_levels.MARGIN)
+        threshold_up = measure.digit_step(levels[upper], digits[upper], 0, 1, residue_levels.MARGIN)
+    else:
+        threshold_down, threshold_up = measure.decision_thresholds(levels, digits)
 
     report({
-        "fit_error_lsb": f"{error:.4f}",
+        "fit_error_lsb": f"{np.max(np.abs(errors)):.4f}",
+        "worst_level_mv": f"{levels[worst] * 1e3:.2f}",
+        "worst_error_lsb": f"{errors[worst]:.4f}",
+        "worst_digit": int(digits[worst]),
         "point_a_v": f"{point_a:.5f}",
         "point_b_v": f"{point_b:.5f}",
         "point_c_v": f"{point_c:.5f}",
         "stage_gain": f"{(point_b - point_c) / 0.25:.4f}",
         "codes_up": int(np.sum(digits == 1)),
         "codes_down": int(np.sum(digits == -1)),
-        "threshold_up_mv": f"{threshold_up * 1e3:.1f}",
-        "threshold_down_mv": f"{threshold_down * 1e3:.1f}",
+        "threshold_up_mv": f"{threshold_up * 1e3:.2f}",
+        "threshold_down_mv": f"{threshold_down * 1e3:.2f}",
     })
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(run_folder("residue_post")))
+    parser = argparse.ArgumentParser(prog="python3 -m model.residue_post")
+    parser.add_argument("--levels", choices=sorted(residue_levels.LEVEL_SETS), default="staircase")
+    parser.add_argument("folder", nargs="?", help="the run folder, where $SIGNOFF_DIR is not set")
+    arguments = parser.parse_args()
+    folder = os.environ.get("SIGNOFF_DIR") or arguments.folder
+    if not folder:
+        parser.error("set SIGNOFF_DIR or give the run folder")
+    sys.exit(main(folder, arguments.levels))

@@ -6,13 +6,16 @@ from pathlib import Path
 import pytest
 
 
-@pytest.mark.parametrize("generator, written", [
-    ("benches/residue_levels.py", "benches/residue_levels.inc"),
-    ("rtl/make_slope_rom.py", "rtl/slope_rom.svh"),
+@pytest.mark.parametrize("command, sources, written", [
+    (["-m", "model.residue_levels"], ["model/__init__.py", "model/residue_levels.py"],
+     ["benches/residue_levels.inc", "benches/residue_window_levels.inc"]),
+    (["rtl/make_slope_rom.py"], ["rtl/make_slope_rom.py"], ["rtl/slope_rom.svh"]),
 ])
-def test_generated_file_matches_its_generator(tmp_path, generator, written):
-    (tmp_path / Path(generator).parent).mkdir(parents=True)
-    (tmp_path / Path(written).parent).mkdir(parents=True, exist_ok=True)
-    shutil.copy(generator, tmp_path / generator)
-    subprocess.run([sys.executable, generator], cwd=tmp_path, check=True)
-    assert (tmp_path / written).read_text() == Path(written).read_text()
+def test_generated_files_match_their_generator(tmp_path, command, sources, written):
+    for path in [*sources, *written]:
+        (tmp_path / Path(path).parent).mkdir(parents=True, exist_ok=True)
+    for path in sources:
+        shutil.copy(path, tmp_path / path)
+    subprocess.run([sys.executable, *command], cwd=tmp_path, check=True)
+    for path in written:
+        assert (tmp_path / path).read_text() == Path(path).read_text(), path

@@ -95,6 +95,65 @@ def test_fit_error_refuses_bad_points_and_lengths():
         measure.two_segment_fit_error(levels[:-1], digits, residues, 0.48, 0.24, -0.24)
 
 
+@pytest.mark.parametrize("index, shift", [(44, 0.01), (44, -0.01), (10, 0.01), (10, -0.01)])
+def test_fit_errors_keep_their_sign(index, shift):
+    vref, gain = 0.5, 1.93
+    levels = np.linspace(-vref, vref, 65)
+    digits, residues = _linear_stage(levels, gain, 0.0)
+    residues[index] += shift
+    points = [gain * vref / 2, gain * vref / 4, -gain * vref / 4]
+    errors = measure.two_segment_fit_errors(levels, digits, residues, *points)
+    assert errors[index] == pytest.approx(shift / gain / LSB, rel=1e-6)
+    assert np.delete(errors, index) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.01, -0.02), (-0.02, 0.01)])
+def test_fit_error_picks_largest_either_order(first, second):
+    vref, gain = 0.5, 1.93
+    levels = np.linspace(-vref, vref, 65)
+    digits, residues = _linear_stage(levels, gain, 0.0)
+    residues[20] += first
+    residues[44] += second
+    points = [gain * vref / 2, gain * vref / 4, -gain * vref / 4]
+    expected = 0.02 / gain / LSB
+    assert measure.two_segment_fit_error(levels, digits, residues, *points) == pytest.approx(expected, rel=1e-6)
+
+
+WINDOW = np.arange(116, 140.125, 0.25) * 1e-3
+
+
+def test_digit_step_in_each_window():
+    upper = measure.digit_step(WINDOW, np.where(WINDOW > 0.1283, 1, 0), 0, 1, 4e-3)
+    assert upper == pytest.approx(0.128375, abs=1e-9)
+    lower = measure.digit_step(-WINDOW, np.where(-WINDOW < -0.1302, -1, 0), -1, 0, 4e-3)
+    assert lower == pytest.approx(-0.130125, abs=1e-9)
+    # the same window given in falling order
+    digits = np.where(WINDOW > 0.1283, 1, 0)
+    assert measure.digit_step(WINDOW[::-1], digits[::-1], 0, 1, 4e-3) == upper
+
+
+def test_digit_step_through_a_mixed_region():
+    digits = np.where(WINDOW > 0.1283, 1, 0)
+    digits[np.isclose(WINDOW, 0.1285)] = 0
+    digits[np.isclose(WINDOW, 0.128)] = 1
+    assert measure.digit_step(WINDOW, digits, 0, 1, 4e-3) == pytest.approx(0.12825, abs=1e-9)
+
+
+@pytest.mark.parametrize("levels, digits, below, above", [
+    (WINDOW, np.where(WINDOW > 0.137, 1, 0), 0, 1),
+    (WINDOW, np.where(WINDOW > 0.119, 1, 0), 0, 1),
+    (WINDOW, np.zeros(WINDOW.size), 0, 1),
+    (WINDOW, np.where(WINDOW > 0.1283, 1, -1), 0, 1),
+    (WINDOW, np.where(WINDOW > 0.1283, 1, 0), 1, 0),
+    (WINDOW[:-1], np.where(WINDOW > 0.1283, 1, 0), 0, 1),
+    (np.where(WINDOW > 0.13, np.nan, WINDOW), np.where(WINDOW > 0.1283, 1, 0), 0, 1),
+    ([], [], 0, 1),
+])
+def test_digit_step_refuses_a_window_that_shows_no_clear_step(levels, digits, below, above):
+    with pytest.raises(ValueError):
+        measure.digit_step(levels, digits, below, above, 4e-3)
+
+
 def test_noise_root_sum_square():
     assert measure.noise_uv({"a": 30.0, "b": 40.0}) == pytest.approx(50.0)
     with pytest.raises(ValueError):
@@ -181,3 +240,69 @@ def test_decision_thresholds_refuse_missing_step():
         measure.decision_thresholds(levels, np.where(levels > 0.13, 1, 0))
     with pytest.raises(ValueError):
         measure.decision_thresholds(levels, np.zeros(64))
+
+
+def _residue_run(folder, level_set, upper=0.1283, lower=-0.1302, steered_digit=0, cycles_short=0):
+    """Waves and log of a residue bench run on a linear stage of gain 1.93 with the given thresholds."""
+    from model import residue_levels as bench
+    supply, gain = 1.7, 1.93
+    levels = bench.LEVEL_SETS[level_set]
+    inputs = np.concatenate([np.zeros(len(bench.POINT_CYCLES)), levels, np.zeros(3)])
+    digits = np.where(inputs > upper, 1, np.where(inputs < lower, -1, 0))
+    residues = gain * (inputs - digits * 0.25)
+    residues[:3] = [gain * 0.25, gain * 0.125, -gain * 0.125]
+    digits[:3] = [0, steered_digit, 0]
+    end = bench.EDGE_0 + (len(inputs) - 1 - cycles_short) * bench.PERIOD
+    time = np.arange(0, end, 0.1e-9)
+    phase = (time - bench.EDGE_0) % bench.PERIOD
+    held = np.clip(np.floor((time - bench.EDGE_0 + 1e-9) / bench.PERIOD).astype(int), 0, None)
+    passed = np.clip(np.floor((time - bench.EDGE_0 + 4e-9) / bench.PERIOD).astype(int) - 1, 0, None)
+    columns = {
+        "v(inp)": 0.9 + inputs[held] / 2, "v(inn)": 0.9 - inputs[held] / 2,
+        "v(o1p)": 1.25 + residues[passed] / 2, "v(o1n)": 1.25 - residues[passed] / 2,
+        "v(c1u)": supply * (digits[passed] == 1), "v(c1d)": supply * (digits[passed] == -1),
+        "v(ph1e)": supply * ((phase > 0.5e-9) & (phase < 3.95e-9)),
+        "v(ph2e)": supply * ((phase > 4.45e-9) | (phase < 0.15e-9)),
+    }
+    table = np.column_stack([time, *columns.values()])
+    np.savetxt(folder / "waves.txt", table, header=" ".join(["time", *columns]), comments="")
+    (folder / "run.log").write_text(f"supply = {supply}\n")
+
+
+def _figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines()}
+
+
+def test_residue_post_window_finds_both_steps(tmp_path, capsys):
+    from model import residue_post
+    _residue_run(tmp_path, "window")
+    assert residue_post.main(tmp_path, "window") == 0
+    figures = _figures(capsys.readouterr().out)
+    assert figures["fit_error_lsb"] == pytest.approx(0, abs=1e-3)
+    assert figures["threshold_up_mv"] == pytest.approx(128.375, abs=0.01)
+    assert figures["threshold_down_mv"] == pytest.approx(-130.125, abs=0.01)
+    assert figures["codes_up"] == 47 and figures["codes_down"] == 40
+
+
+def test_residue_post_staircase_as_before(tmp_path, capsys):
+    from model import residue_post
+    _residue_run(tmp_path, "staircase")
+    assert residue_post.main(tmp_path, "staircase") == 0
+    figures = _figures(capsys.readouterr().out)
+    assert figures["fit_error_lsb"] == pytest.approx(0, abs=1e-3)
+    assert figures["threshold_up_mv"] == pytest.approx(132.81, abs=0.01)
+    assert figures["threshold_down_mv"] == pytest.approx(-132.81, abs=0.01)
+
+
+@pytest.mark.parametrize("settings", [
+    {"upper": 0.150},
+    {"upper": 0.137},
+    {"lower": -0.119},
+    {"steered_digit": 1},
+    {"cycles_short": 2},
+])
+def test_residue_post_window_refuses_a_run_that_cannot_be_judged(tmp_path, settings):
+    from model import residue_post
+    _residue_run(tmp_path, "window", **settings)
+    with pytest.raises(ValueError):
+        residue_post.main(tmp_path, "window")
