@@ -105,6 +105,20 @@ xnext3 op3 on3 n3p n3n vtop ph2 ph2_b ph2e ph2e_b ph1 ph1_b ck 0 vrefp vrefn vta
 cw3p op3 0 12f
 cw3n on3 0 12f
 
+* digit lines: route to the logic and a flop input, 20 fF each
+cdu1 u1 0 20f
+cdd1 d1 0 20f
+cdnu1 nu1 0 20f
+cdnd1 nd1 0 20f
+cdu2 u2 0 20f
+cdd2 d2 0 20f
+cdnu2 nu2 0 20f
+cdnd2 nd2 0 20f
+cdu3 u3 0 20f
+cdd3 d3 0 20f
+cdnu3 nu3 0 20f
+cdnd3 nd3 0 20f
+
 * amplifier power: its own bias and one amplifier of each kind, outputs released
 vpower_bias vdd_bias 0 {vdd}
 vpower1 vdd_amp1 0 {vdd}

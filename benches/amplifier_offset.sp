@@ -41,6 +41,12 @@ xs2 o1p o1n o2p o2n vtop vcal0 vcal1 vcal2 idle idle idle idle ph2 ph2_b ph2e ph
 cw1p o1p vss 15f
 cw1n o1n vss 15f
 
+* digit lines: route to the logic and a flop input, 20 fF each
+cdu1 u1 vss 20f
+cdd1 d1 vss 20f
+cdu2 u2 vss 20f
+cdd2 d2 vss 20f
+
 .save v(o1p) v(o1n)
 
 .control

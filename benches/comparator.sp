@@ -64,6 +64,10 @@ cwire3 lower_outp 0 5f
 cwire4 lower_outn 0 5f
 cwire5 clk 0 5f
 
+* digit lines: route to the logic and a flop input, 20 fF each
+cdigitu upper_outp 0 20f
+cdigitd lower_outn 0 20f
+
 .save v(clk) v(upper_outp) v(upper_outn) v(lower_outp) v(lower_outn) v(thhi) v(thlo)
 
 .control

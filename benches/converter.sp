@@ -34,6 +34,23 @@ rbl blks blank 50
 xcore inp inn vrefp vrefn vtop vcal0 vcal1 vcal2 ibias clk s1_a s1_b s1_c s1_hold s2_a s2_b s2_c s2_hold
 + c1u c1d c2u c2d c3u c3d c4u c4d c5u c5d c6u c6d f1 f2 f3 vdd vss adc_core
 
+* digit lines: route to the logic and a flop input, 20 fF each
+cdc1u c1u vss 20f
+cdc1d c1d vss 20f
+cdc2u c2u vss 20f
+cdc2d c2d vss 20f
+cdc3u c3u vss 20f
+cdc3d c3d vss 20f
+cdc4u c4u vss 20f
+cdc4d c4d vss 20f
+cdc5u c5u vss 20f
+cdc5d c5d vss 20f
+cdc6u c6u vss 20f
+cdc6d c6d vss 20f
+cdf1 f1 vss 20f
+cdf2 f2 vss 20f
+cdf3 f3 vss 20f
+
 * logic through d_cosim
 asense [clk rst_n blank c1u c1d c2u c2d c3u c3d c4u c4d c5u c5d c6u c6d f1 f2 f3]
 + [d_clk d_rst_n d_blank d_c1u d_c1d d_c2u d_c2d d_c3u d_c3d d_c4u d_c4d d_c5u d_c5d d_c6u d_c6d d_f1 d_f2 d_f3] sense

@@ -35,6 +35,11 @@ xdrv2n clk clockbar 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.
 
 xflash inp inn f1 f2 f3 clk vchp vchn vdd 0 flash
 
+* digit lines: route to the logic and a flop input, 20 fF each
+cdf1 f1 0 20f
+cdf2 f2 0 20f
+cdf3 f3 0 20f
+
 .save v(f1) v(f2) v(f3) v(xflash.thhi) v(xflash.thmid) v(xflash.thlo) v(inp) v(inn)
 
 .control

@@ -43,3 +43,9 @@ cw1p o1p vss 15f
 cw1n o1n vss 15f
 cl2p o2p vss 200f
 cl2n o2n vss 200f
+
+* digit lines: route to the logic and a flop input, 20 fF each
+cd1u c1u vss 20f
+cd1d c1d vss 20f
+cd2u c2u vss 20f
+cd2d c2d vss 20f
