@@ -7,16 +7,15 @@
 
 * clock edges at 17.05 ns + 8 ns m; cycles -2 and -1 hold reset, cycles 0 to 5 are blanking
 .param tclk = 8n
-.param fsig = {31/64/tclk}
+.param fsig = {61/128/tclk}
 .param ain = {0.25*pwr(10, -1/20)}
-.param start_phase = 30
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
 * input, 25 ohm per side, running through blanking too
-vip sp 0 sin(0.9 {ain} {fsig} 0 0 {start_phase})
-vin sn 0 sin(0.9 {-ain} {fsig} 0 0 {start_phase})
+vip sp 0 sin(0.9 {ain} {fsig} 0 0 0)
+vin sn 0 sin(0.9 {-ain} {fsig} 0 0 0)
 rip sp inp 25
 rin sn inn 25
 

@@ -45,6 +45,7 @@ def main(folder):
     held = np.interp(instants - delay, time, vdiff)
     ideal = measure.ideal_codes(held)
     error = measure.code_error_lsb(codes, ideal)
+    worst = int(np.argmax(np.abs(codes - ideal)))
 
     # power from the supply and every bench level, each at the voltage the run measured
     sources = {"vdd": (supply, log["i_vdd"])}
@@ -76,6 +77,9 @@ def main(folder):
 
     report({
         "code_error_lsb": f"{error:g}",
+        "worst_sample": int(samples[worst]),
+        "worst_error_lsb": int(codes[worst] - ideal[worst]),
+        "worst_input_mv": f"{held[worst] * 1e3:.2f}",
         "aperture_delay_ps": f"{delay * 1e12:.0f}",
         "power_mw": f"{power:.4f}",
         "mos_count": mos,

@@ -195,7 +195,7 @@ def test_trace_reads_point_sets(tmp_path):
 
 def test_aperture_delay_recovers_known_delay():
     time = np.linspace(0, 600e-9, 60001)
-    volts = 0.445 * np.sin(2 * np.pi * 60.546875e6 * time + 0.5)
+    volts = 0.445 * np.sin(2 * np.pi * 59.5703125e6 * time)
     instants = 20e-9 + 8e-9 * np.arange(60)
     codes = measure.ideal_codes(np.interp(instants - 137e-12, time, volts))
     delay = measure.aperture_delay(time, volts, instants, codes)
