@@ -13,8 +13,8 @@ c5 ph2 0 200f
 c6 ph2_b 0 200f
 c7 ph2e 0 60f
 c8 ph2e_b 0 100f
-c9 ph1d 0 20f
-c10 ph2d 0 20f
+c9 ph1d 0 80f
+c10 ph2d 0 100f
 c11 ck1 0 60f
 c12 ck2 0 50f
 

@@ -51,10 +51,14 @@ xdrv1n clockbar clockin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 p
 xdrv2p clk clockbar vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xdrv2n clk clockbar 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
+* summing-node equaliser, as the stage's bottom-plate short drives it, 0.5 ns after the clock
+vequal equalsource 0 pulse(0 {vdd} 3.45n 100p 100p 3.4n 8n)
+requal equalsource eq 50
+
 * stage-1 comparators, threshold chain and DAC
 xthr vinp vinn thhi thlo vchp vchn vdd 0 thresholds
-xupper botp botn thhi thlo clk upper_outp upper_outn vdd 0 comparator
-xlower botp botn thlo thhi clk lower_outp lower_outn vdd 0 comparator
+xupper botp botn thhi thlo clk eq upper_outp upper_outn vdd 0 comparator
+xlower botp botn thlo thhi clk eq lower_outp lower_outn vdd 0 comparator
 xdac topp topn botp botn upper_outp lower_outn vrefp vrefn vdd 0 capdac_s1
 
 * wire and capture loads

@@ -25,7 +25,11 @@ xdrv1n clockbar clockin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 p
 xdrv2p clk clockbar vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xdrv2n clk clockbar 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
-xdut inp inn th th clk outp outn vdd 0 comparator
+* summing-node equaliser, as a stage's bottom-plate short drives it, 0.5 ns after the clock
+vequal equalsource 0 pulse(0 {vdd} 1.45n 100p 100p 3.4n 8n)
+requal equalsource eq 50
+
+xdut inp inn th th clk eq outp outn vdd 0 comparator
 cloadp outp 0 20f
 cloadn outn 0 20f
 

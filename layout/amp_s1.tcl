@@ -4,7 +4,7 @@ drc off
 load amp_s1
 
 # degeneration strip length, set against the extracted stage gain
-set rs_l 7.3
+set rs_l 7.25
 
 proc rect {layer x1 y1 x2 y2} {
     box $x1 $y1 $x2 $y2
@@ -86,6 +86,8 @@ set neut_x [expr {$well + 0.5 + [half 4 $neut_pitch]}]
 set pair_a [list [expr {-$pair_x}] $pair_x]
 set neut_a [list [expr {-$neut_x}] $neut_x]
 set short_x 23.0
+set short_nf 6
+set short_half [expr {$short_nf * 0.24}]
 
 # rows, from the tails up; the pair and everything above it follow the degeneration's length
 set tail_h [expr {$tail_w / 2.0}]
@@ -125,7 +127,7 @@ place xll sky130_fd_pr__res_high_po_5p73 0 $low_y l 9.5 nx 6
 place xlh sky130_fd_pr__res_high_po_5p73 0 $high_y l 9.5 nx 6
 
 # output short
-place xshort sky130_fd_pr__pfet_01v8 $short_x $short_y w 8 l 0.15 nf 2 guard 1
+place xshort sky130_fd_pr__pfet_01v8 $short_x $short_y w 8 l 0.15 nf $short_nf guard 1
 
 # deep n-well under the pair, with its n-well ring and the wells between the islands
 set inner [expr {$well - 0.4}]
@@ -254,8 +256,8 @@ foreach side {-1 1} {
     via1 $edge $rail_vdd
 }
 rect metal2 -20.6 [expr {$rail_vdd - 0.5}] 25.5 [expr {$rail_vdd + 0.5}]
-rect metal2 -9.8 [expr {$rail_on - 0.25}] 23.7 [expr {$rail_on + 0.25}]
-rect metal2 -8.5 [expr {$rail_op - 0.25}] 23.7 [expr {$rail_op + 0.25}]
+rect metal2 -9.8 [expr {$rail_on - 0.25}] [expr {$short_x + $short_half + 0.26}] [expr {$rail_on + 0.25}]
+rect metal2 -8.5 [expr {$rail_op - 0.25}] [expr {$short_x + $short_half + 0.26}] [expr {$rail_op + 0.25}]
 
 # outputs from the pair row up to the load rails
 rect metal3 8.0 [expr {$pair_y + 3}] 8.4 $rail_on
@@ -266,16 +268,18 @@ via2 -8.2 [expr {$pair_y + 1}]
 via2 -8.2 $rail_op
 
 # output short: gates over the left guard ring, n-well ring to vdd
-vias $short_x 2 0.48 $rail_op {0 2}
-vias $short_x 2 0.48 $rail_on {1}
-rect metal1 [expr {$short_x - 1.19}] [expr {$short_y - 4.435}] [expr {$short_x - 0.91}] [expr {$short_y + 4.435}]
-rect metal1 [expr {$short_x - 1.19}] [expr {$short_y + 4.205}] [expr {$short_x + 0.385}] [expr {$short_y + 4.435}]
-rect metal1 [expr {$short_x - 1.19}] [expr {$short_y - 4.435}] [expr {$short_x - 0.095}] [expr {$short_y - 4.205}]
-mcon [expr {$short_x + 1.05}] [expr {$short_y + 3}]
-via1 [expr {$short_x + 1.05}] [expr {$short_y + 3}]
-via2 [expr {$short_x + 1.05}] [expr {$short_y + 3}]
-rect metal3 [expr {$short_x + 0.85}] [expr {$short_y + 3}] [expr {$short_x + 1.25}] $rail_vdd
-via2 [expr {$short_x + 1.05}] $rail_vdd
+vias $short_x $short_nf 0.48 $rail_op {0 2 4 6}
+vias $short_x $short_nf 0.48 $rail_on {1 3 5}
+set gate_left [expr {$short_x - $short_half - 0.71}]
+set ring_x [expr {$short_x + $short_half + 0.57}]
+rect metal1 $gate_left [expr {$short_y - 4.435}] [expr {$gate_left + 0.28}] [expr {$short_y + 4.435}]
+rect metal1 $gate_left [expr {$short_y + 4.205}] [expr {$short_x + $short_half - 0.095}] [expr {$short_y + 4.435}]
+rect metal1 $gate_left [expr {$short_y - 4.435}] [expr {$short_x + $short_half - 0.575}] [expr {$short_y - 4.205}]
+mcon $ring_x [expr {$short_y + 3}]
+via1 $ring_x [expr {$short_y + 3}]
+via2 $ring_x [expr {$short_y + 3}]
+rect metal3 [expr {$ring_x - 0.2}] [expr {$short_y + 3}] [expr {$ring_x + 0.2}] $rail_vdd
+via2 $ring_x $rail_vdd
 
 # n-well ring of the deep n-well to vdd
 set band [expr {$pair_y + $island_h + 0.7}]
@@ -301,7 +305,7 @@ pin inp metal2 [expr {-$neut_x - 0.6}] [expr {$pair_y + 18.95}] [expr {-$neut_x 
 pin inn metal2 [expr {$neut_x - 1.4}] [expr {$pair_y - 19.45}] [expr {$neut_x - 0.4}] [expr {$pair_y - 18.95}]
 pin outp metal2 -2 [expr {$rail_op - 0.25}] -1 [expr {$rail_op + 0.25}]
 pin outn metal2 -2 [expr {$rail_on - 0.25}] -1 [expr {$rail_on + 0.25}]
-pin rstb metal1 [expr {$short_x - 1.19}] [expr {$short_y - 1}] [expr {$short_x - 0.91}] [expr {$short_y + 1}]
+pin rstb metal1 $gate_left [expr {$short_y - 1}] [expr {$gate_left + 0.28}] [expr {$short_y + 1}]
 pin vtail metal1 -1 $top 1 [expr {$top + 0.23}]
 pin vdd metal2 -1 [expr {$rail_vdd - 0.5}] 1 [expr {$rail_vdd + 0.5}]
 pin vss metal1 -1 0.5 1 1.5

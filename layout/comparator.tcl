@@ -1,9 +1,10 @@
 # comparator: StrongARM latch from the kit's device generators
 
 # The cell is its own mirror image about x = 0, with latchp, sump and outp on the left,
-# except where the input, threshold, summing and latch nets cross over at the centre. A few
-# hundredths of a femtofarad more on one latch or summing node than on its twin gave
-# millivolts of offset, so each crossing is drawn to load its two nets alike.
+# except where the input, threshold, summing and latch nets cross over at the centre and
+# at the equaliser between the summing links. A few hundredths of a femtofarad more on one
+# latch or summing node than on its twin gave millivolts of offset, so each crossing is
+# drawn to load its two nets alike.
 
 load comparator
 
@@ -82,6 +83,7 @@ proc device {name model w l nf x y side args} {
 set nlvt nfet_01v8_lvt
 set n nfet_01v8
 set p pfet_01v8
+set plvt pfet_01v8_lvt
 
 # Row centres and the levels of the channels between them
 set ytail 0.0
@@ -108,6 +110,7 @@ set yback [expr {$ylo + 1.63}]
 set ybar2 [expr {$yin2 + 0.74}]
 set ysumn [expr {$yin2 + 3.05}]
 set ysump [expr {$yin2 + 2.4}]
+set ylinks [expr {($ysump + $ysumn) / 2.0}]
 set ymid [expr {$ylow + 0.42}]
 set yclk [expr {$yres + 0.82}]
 set yvdd [expr {$yres + 1.35}]
@@ -219,27 +222,56 @@ rect m3 -0.59 [expr {$ysumn - 0.15}] 1.6 [expr {$ysumn + 0.15}]
 via2 -0.59 $ysumn 0
 via1 -0.59 $ysumn 0
 
+# Equaliser. It is turned a quarter so that its gate runs midway between the summing
+# links, and eq leaves the gate at both ends at that height, which keeps eq as near sump as
+# sumn. Magic keeps the lower left corner in place as it turns the device, which is 1.88
+# by 0.73 once turned. The device sits 0.04 below the middle and eq 0.02 above it, which
+# evens the two nodes' totals in the extraction.
+set ydevice [expr {$ylinks - 0.04}]
+set yeq [expr {$ylinks + 0.02}]
+box [um -0.94] [um [expr {$ydevice - 0.365}]] [um -0.94] [um [expr {$ydevice - 0.365}]]
+magic::gencell sky130::sky130_fd_pr__$n xeq w 1 l 0.15 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0
+select cell xeq
+rotate 90
+select clear
+
+# Strips to the summing metal1. Each lies under the other node's link, which loads the two
+# nodes from the rows above and below more alike than the other way round.
+mcon -0.4 [expr {$ydevice - 0.22}] 0
+mcon 0.4 [expr {$ydevice + 0.22}] 0
+
+# gate out to both edges
+hwire li $yeq 0.69 2.0 0.085
+mcon 2.0 $yeq
+hwire m1 $yeq 2.0 2.8 0.07
+via1 2.8 $yeq
+via2 2.8 $yeq
+hwire m3 $yeq 2.8 4.47 0.15
+
 # Latch rows. The left half of the lower row is the latchn inverter and the left half of
 # the upper row the latchp inverter, with the mirror on the right, so each pair is a
 # cross-quad. The rows face each other with their gate contacts. Source and drain strips
 # carry metal1 only over the part a wire lands on, which takes a few tenths of a
-# femtofarad off each latch node.
+# femtofarad off each latch node. The lvt pmos are centred so that their longer diffusion
+# and wider well grow outward only, which keeps their drain strips at x = 1.99 and their
+# well 0.34 from the latch nmos. Beyond them the output inverters keep the minimum
+# diffusion spacing of 0.27.
 device xlatnn_a $n 1.5 0.3 1 -0.885 $ylat1 1 viadrn 40 viasrc +40
 device xlatnp_a $n 1.5 0.3 1 0.885 $ylat1 1 viadrn +40 viasrc 40
 device xlatnp_b $n 1.5 0.3 1 -0.885 $ylat2 -1 viadrn 40 viasrc -60
 device xlatnn_b $n 1.5 0.3 1 0.885 $ylat2 -1 viadrn -60 viasrc 40
-device xlatpn_a $p 1 0.3 1 -2.285 [expr {$ylat1 + 0.205}] 1 viadrn 50 viasrc 50
-device xlatpp_a $p 1 0.3 1 2.285 [expr {$ylat1 + 0.205}] 1 viadrn 50 viasrc 50
-device xlatpp_b $p 1 0.3 1 -2.285 [expr {$ylat2 - 0.205}] -1 viadrn -60 viasrc -60
-device xlatpn_b $p 1 0.3 1 2.285 [expr {$ylat2 - 0.205}] -1 viadrn -60 viasrc -60
+device xlatpn_a $plvt 1 0.35 1 -2.31 [expr {$ylat1 + 0.205}] 1 viadrn 50 viasrc 50
+device xlatpp_a $plvt 1 0.35 1 2.31 [expr {$ylat1 + 0.205}] 1 viadrn 50 viasrc 50
+device xlatpp_b $plvt 1 0.35 1 -2.31 [expr {$ylat2 - 0.205}] -1 viadrn -60 viasrc -60
+device xlatpn_b $plvt 1 0.35 1 2.31 [expr {$ylat2 - 0.205}] -1 viadrn -60 viasrc -60
 
 # drains of each inverter
 hwire m1 [expr {$ylat1 + 0.2}] 1.99 1.18
 hwire m1 [expr {$ylat2 - 0.2}] 1.99 1.18
 
 # gate bars, with the output inverters' gates on the lower ones
-hwire m1 $ylow 0.2 3.36 0.115
-hwire m1 $yup 0.2 2.285 0.115
+hwire m1 $ylow 0.2 3.41 0.115
+hwire m1 $yup 0.2 2.31 0.115
 
 # Latch crossing: two mirror-image steps, latchp on metal2 and latchn under it on
 # metal1, so the two nodes differ only in the layer of one short step. latchn's step
@@ -265,13 +297,13 @@ vwire m2 1.18 [expr {$ylow + 0.05}] [expr {$ylat2 - 0.2}] 0.07
 
 # Output inverters at the outer ends of the lower row, pmos in the row and nmos below it.
 # The nmos has no gate contact: its gate finger runs on in poly to the pmos one.
-device xoutpp $p 2 0.15 1 -3.36 [expr {$ylat1 - 0.295}] 1 viadrn +40 viasrc -40
-device xoutnp $p 2 0.15 1 3.36 [expr {$ylat1 - 0.295}] 1 viadrn -40 viasrc +40
-device xoutpn $n 1 0.15 1 -3.36 $youtn 0 viadrn -40 viasrc 40
-device xoutnn $n 1 0.15 1 3.36 $youtn 0 viadrn 40 viasrc -40
-vwire poly 3.36 [expr {$youtn + 0.5}] [expr {$ylat1 - 1.295}] 0.075
-vwire m1 3.58 [expr {$youtn + 0.4}] [expr {$ylat1 - 1.2}] 0.115
-hwire m1 $youtn 3.14 2.45
+device xoutpp $p 2 0.15 1 -3.41 [expr {$ylat1 - 0.295}] 1 viadrn +40 viasrc -40
+device xoutnp $p 2 0.15 1 3.41 [expr {$ylat1 - 0.295}] 1 viadrn -40 viasrc +40
+device xoutpn $n 1 0.15 1 -3.41 $youtn 0 viadrn -40 viasrc 40
+device xoutnn $n 1 0.15 1 3.41 $youtn 0 viadrn 40 viasrc -40
+vwire poly 3.41 [expr {$youtn + 0.5}] [expr {$ylat1 - 1.295}] 0.075
+vwire m1 3.63 [expr {$youtn + 0.4}] [expr {$ylat1 - 1.2}] 0.115
+hwire m1 $youtn 3.19 2.45
 mcon 2.45 $youtn
 
 # Resets: each device sits over the drain strip it resets, gates up to clk. The latch
@@ -283,8 +315,8 @@ device xresln $p 1 0.15 1 2.21 $yreslat 1 viadrn +40 viasrc +60
 device xressn $p 1 0.15 1 0.81 $yres 1 viadrn +40 viasrc +60
 vwire m1 0.59 [expr {$ylat2 + 0.6}] [expr {$yres - 0.4}] 0.115
 vwire m1 1.99 [expr {$ylat2 + 0.2}] [expr {$yreslat - 0.4}] 0.115
-vwire m1 2.58 [expr {$ylat2 + 0.2}] [expr {$ylat2 + 0.53}] 0.115
-hwire m1 [expr {$ylat2 + 0.53}] 2.58 2.43 0.115
+vwire m1 2.63 [expr {$ylat2 + 0.2}] [expr {$ylat2 + 0.53}] 0.115
+hwire m1 [expr {$ylat2 + 0.53}] 2.63 2.43 0.115
 vwire m1 2.43 [expr {$ylat2 + 0.53}] [expr {$yreslat - 0.4}] 0.115
 
 # clk: across the reset gates, down both sides to the tail
@@ -297,11 +329,11 @@ vwire m2 4.4 $yclkt $yclk 0.07
 
 # Supplies. The pmos of each column share one vdd wire up to the reset row, and the
 # well is tied along its top.
-hwire m1 [expr {$ylat1 + 0.2}] 3.14 2.58 0.16
+hwire m1 [expr {$ylat1 + 0.2}] 3.19 2.63 0.16
 via1 2.86 [expr {$ylat1 + 0.2}]
 via1 2.86 [expr {$ylat2 - 0.2}]
 vwire m2 2.86 [expr {$ylat1 + 0.2}] [expr {$ylat2 - 0.2}] 0.07
-hwire m1 [expr {$ylat2 - 0.2}] 2.86 2.58 0.16
+hwire m1 [expr {$ylat2 - 0.2}] 2.86 2.63 0.16
 foreach {x y} [list 2.43 $yreslat 1.03 $yres] {
     via1 $x $y
     via1 $x $yvdd
@@ -325,9 +357,10 @@ pin inp metal1 -2.9 [expr {$yexit - 0.1}] -2.7 [expr {$yexit + 0.1}]
 pin inn metal1 2.7 [expr {$yexit - 0.1}] 2.9 [expr {$yexit + 0.1}]
 pin thn metal1 -2.9 [expr {$yth - 0.1}] -2.7 [expr {$yth + 0.1}]
 pin thp metal1 2.7 [expr {$yth - 0.1}] 2.9 [expr {$yth + 0.1}]
+pin eq metal3 -4.47 [expr {$yeq - 0.15}] -4.17 [expr {$yeq + 0.15}]
 pin clk metal2 -4.47 [expr {$ylat1 - 0.2}] -4.33 [expr {$ylat1 + 0.2}]
-pin outp metal1 -3.695 [expr {$ylat1 - 1.7}] -3.465 [expr {$ylat1 - 1.4}]
-pin outn metal1 3.465 [expr {$ylat1 - 1.7}] 3.695 [expr {$ylat1 - 1.4}]
+pin outp metal1 -3.745 [expr {$ylat1 - 1.7}] -3.515 [expr {$ylat1 - 1.4}]
+pin outn metal1 3.515 [expr {$ylat1 - 1.7}] 3.745 [expr {$ylat1 - 1.4}]
 pin vdd metal1 -0.2 [expr {$yvdd - 0.15}] 0.2 [expr {$yvdd + 0.15}]
 pin vss metal1 -0.2 [expr {$ytap - 0.15}] 0.2 [expr {$ytap + 0.15}]
 

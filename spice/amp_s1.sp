@@ -20,8 +20,8 @@ xt1 sp vtail vss vss sky130_fd_pr__nfet_01v8 w=689.4 l=1 as=133.284 ad=99.963 ps
 xt2 sn vtail vss vss sky130_fd_pr__nfet_01v8 w=689.4 l=1 as=133.284 ad=99.963 ps=923.84 pd=692.88
 
 * degeneration, two strips in parallel
-xrs00 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=7.3 $ extracted stage gain 1.925, 1.953 and 1.929 at ss_cold, tt and ff_hot
-xrs10 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=7.3
+xrs00 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=7.25 $ extracted stage gain 1.905, 1.949 and 1.933 at ss_cold, tt and ff_hot
+xrs10 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=7.25
 
 * loads, two strings of two strips a side
 xla00 vdd la01 vss sky130_fd_pr__res_high_po w=5.73 l=9.5 $ 0.63 V drop at tt
@@ -34,5 +34,5 @@ xlb10 vdd lb11 vss sky130_fd_pr__res_high_po w=5.73 l=9.5
 xlb11 lb11 outp vss sky130_fd_pr__res_high_po w=5.73 l=9.5
 
 * output short while rstb is low
-xshort outp rstb outn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ passes 1.1 to 1.5 V, well below 2 RL
+xshort outp rstb outn vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 as=7.92 ad=9.92 ps=1.98 pd=18.24 $ passes 1.1 to 1.5 V at a quarter of 2 RL, so a DAC move before the release leaves no trace
 .ends amp_s1

@@ -34,5 +34,5 @@ xlb11 lb11 lb12 vss sky130_fd_pr__res_high_po w=5.73 l=9.5
 xlb12 lb12 outp vss sky130_fd_pr__res_high_po w=5.73 l=9.5
 
 * output short while rstb is low
-xshort outp rstb outn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ passes 1.1 to 1.5 V, well below 2 RL
+xshort outp rstb outn vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 as=9.28 ad=9.28 ps=64.58 pd=64.58 $ passes 1.1 to 1.5 V at a quarter of 2 RL, so a DAC move before the release leaves no trace
 .ends amp_s2

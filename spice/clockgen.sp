@@ -51,15 +51,15 @@ xk2n ck2 ph2e vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58
 * amplifier is released a fixed time after its stage's comparators latch.
 xr1 ph2e_b r1o vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 18 kohm with 75 fF, 1.3 ns at tt
 xc1 r1o vss sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12
-xe1p d1b r1o vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xe1n d1b r1o vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xf1p ph1d d1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ three output-short gates
-xf1n ph1d d1b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xe1p d1b r1o vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ at half this width the release is 0.35 ns late at ss_cold
+xe1n d1b r1o vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xf1p ph1d d1b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ output shorts of stages 2, 4 and 6, 64 um of gate
+xf1n ph1d d1b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 xr2 ph1e_b r2o vss sky130_fd_pr__res_high_po w=0.35 l=20
 xc2 r2o vss sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12
-xe2p d2b r2o vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xe2n d2b r2o vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xf2p ph2d d2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xf2n ph2d d2b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xe2p d2b r2o vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xe2n d2b r2o vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xf2p ph2d d2b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ output shorts of stages 1, 3 and 5, 80 um of gate
+xf2n ph2d d2b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
 .ends clockgen

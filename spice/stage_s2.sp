@@ -3,8 +3,8 @@
 xsample vinp vinn botp botn topp topn vtop vcal0 vcal1 vcal2 sa_n sb_n sc_n hold_n ph ph_b phe phe_b sh sh_b vdd vss sampler_cal
 xdac topp topn botp botn u dn vrefp vrefn vdd vss capdac_s2
 xchain vinp vinn thhi thlo vchp vchn vdd vss thresholds
-xup botp botn thhi thlo ck u up_n vdd vss comparator
-xdown botp botn thlo thhi ck down_p dn vdd vss comparator
+xup botp botn thhi thlo ck sh u up_n vdd vss comparator
+xdown botp botn thlo thhi ck sh down_p dn vdd vss comparator
 xamp topn topp outp outn rstb vtail vdd vss amp_s2
 
 * estimated wiring
