@@ -75,14 +75,20 @@ def test_fit_error_zero_for_linear_stage():
     assert measure.two_segment_fit_error(levels, digits, residues, *points) == pytest.approx(0, abs=1e-9)
 
 
-@pytest.mark.parametrize("index, shift", [(40, 0.01), (40, -0.01), (20, 0.01)])
-def test_fit_error_of_known_residue_shift(index, shift):
-    vref, gain = 0.5, 1.93
+def _shifted_stage(shifts, gain=1.93):
+    """A linear stage's 65 levels with some residues moved, and its exact points a, b, c."""
+    vref = 0.5
     levels = np.linspace(-vref, vref, 65)
     digits, residues = _linear_stage(levels, gain, 0.0)
-    residues[index] += shift
-    points = [gain * vref / 2, gain * vref / 4, -gain * vref / 4]
-    expected = abs(shift) / gain / LSB
+    for index, shift in shifts.items():
+        residues[index] += shift
+    return levels, digits, residues, [gain * vref / 2, gain * vref / 4, -gain * vref / 4]
+
+
+@pytest.mark.parametrize("index, shift", [(40, 0.01), (40, -0.01), (20, 0.01)])
+def test_fit_error_of_known_residue_shift(index, shift):
+    levels, digits, residues, points = _shifted_stage({index: shift})
+    expected = abs(shift) / 1.93 / LSB
     assert measure.two_segment_fit_error(levels, digits, residues, *points) == pytest.approx(expected, rel=1e-6)
 
 
@@ -97,25 +103,16 @@ def test_fit_error_refuses_bad_points_and_lengths():
 
 @pytest.mark.parametrize("index, shift", [(44, 0.01), (44, -0.01), (10, 0.01), (10, -0.01)])
 def test_fit_errors_keep_their_sign(index, shift):
-    vref, gain = 0.5, 1.93
-    levels = np.linspace(-vref, vref, 65)
-    digits, residues = _linear_stage(levels, gain, 0.0)
-    residues[index] += shift
-    points = [gain * vref / 2, gain * vref / 4, -gain * vref / 4]
+    levels, digits, residues, points = _shifted_stage({index: shift})
     errors = measure.two_segment_fit_errors(levels, digits, residues, *points)
-    assert errors[index] == pytest.approx(shift / gain / LSB, rel=1e-6)
+    assert errors[index] == pytest.approx(shift / 1.93 / LSB, rel=1e-6)
     assert np.delete(errors, index) == pytest.approx(0, abs=1e-9)
 
 
 @pytest.mark.parametrize("first, second", [(0.01, -0.02), (-0.02, 0.01)])
 def test_fit_error_picks_largest_either_order(first, second):
-    vref, gain = 0.5, 1.93
-    levels = np.linspace(-vref, vref, 65)
-    digits, residues = _linear_stage(levels, gain, 0.0)
-    residues[20] += first
-    residues[44] += second
-    points = [gain * vref / 2, gain * vref / 4, -gain * vref / 4]
-    expected = 0.02 / gain / LSB
+    levels, digits, residues, points = _shifted_stage({20: first, 44: second})
+    expected = 0.02 / 1.93 / LSB
     assert measure.two_segment_fit_error(levels, digits, residues, *points) == pytest.approx(expected, rel=1e-6)
 
 
@@ -273,25 +270,20 @@ def _figures(text):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines()}
 
 
-def test_residue_post_window_finds_both_steps(tmp_path, capsys):
+@pytest.mark.parametrize("levels, up, down, counts", [
+    ("window", 128.375, -130.125, (47, 40)),
+    ("staircase", 132.81, -132.81, None),
+])
+def test_residue_post_finds_both_steps(tmp_path, capsys, levels, up, down, counts):
     from model import residue_post
-    _residue_run(tmp_path, "window")
-    assert residue_post.main(tmp_path, "window") == 0
+    _residue_run(tmp_path, levels)
+    assert residue_post.main(tmp_path, levels) == 0
     figures = _figures(capsys.readouterr().out)
     assert figures["fit_error_lsb"] == pytest.approx(0, abs=1e-3)
-    assert figures["threshold_up_mv"] == pytest.approx(128.375, abs=0.01)
-    assert figures["threshold_down_mv"] == pytest.approx(-130.125, abs=0.01)
-    assert figures["codes_up"] == 47 and figures["codes_down"] == 40
-
-
-def test_residue_post_staircase_as_before(tmp_path, capsys):
-    from model import residue_post
-    _residue_run(tmp_path, "staircase")
-    assert residue_post.main(tmp_path, "staircase") == 0
-    figures = _figures(capsys.readouterr().out)
-    assert figures["fit_error_lsb"] == pytest.approx(0, abs=1e-3)
-    assert figures["threshold_up_mv"] == pytest.approx(132.81, abs=0.01)
-    assert figures["threshold_down_mv"] == pytest.approx(-132.81, abs=0.01)
+    assert figures["threshold_up_mv"] == pytest.approx(up, abs=0.01)
+    assert figures["threshold_down_mv"] == pytest.approx(down, abs=0.01)
+    if counts:
+        assert (figures["codes_up"], figures["codes_down"]) == counts
 
 
 @pytest.mark.parametrize("settings", [
