@@ -5,8 +5,8 @@ The Incaline architecture was reviewed before any circuit was drawn, by working 
 cases through it: headroom, range, start-up and stability at the worst corner with real
 loads, the logic's sequences, and the CPU time of the longest run. A second reading of the
 architecture and the specification added the cases R1 to R6. The table keeps each finding
-that held, its fix, and the run or test that covers it. Figures are those of the CI run of
-2026-12-21 unless another bench is named.
+that held, its fix, and the run or test that covers it. Figures are those of the sign-off run
+of 2026-12-21 on commit ddda93d unless another bench is named.
 
 .. list-table::
    :header-rows: 1
@@ -24,16 +24,16 @@ that held, its fix, and the run or test that covers it. Figures are those of the
      - A = gm RL/(1 + n gm Rs/2) with the top-plate parasitics counted, A near 2.8, pair in
        its own p-well with the body at its source.
      - converter bench prints each stage's gain as the calibration sees it (1.88 and 1.92 at
-       tt); residue bench on the extracted stage 1 (stage gain 1.94 at ss_cold, fit error
-       0.385 LSB)
+       tt); residue bench on the extracted stage 1 (stage gain 1.92 at ss_cold, fit error
+       0.345 LSB)
    * - 2
      - A fixed tail current lets gm/I and the poly sheet resistance move the gain +8% at
        ss_cold and -9% at ff_hot, so the back end overflows or the raw step doubles.
      - blocks conversion and SNDR
      - Tails from a constant-gm reference whose resistor is res_high_po matched to the loads,
        with a start-up circuit.
-     - converter at every corner (2 LSB); amplifier bench (gains 1.909 to 1.958 over the
-       sign-off corners and 1.897 to 1.974 at the crossings, see R7); startup bench (ratio 1.00)
+     - converter at every corner (2 LSB at most); amplifier bench (gains 1.905 to 1.955 over the
+       sign-off corners and 1.891 to 1.974 at the crossings, see R7); startup bench (ratio 1.00)
    * - 3
      - The SNDR budget left out the raw step (2/G)^6 of gains under 2, about 1.4 LSB.
      - blocks SNDR
@@ -50,7 +50,7 @@ that held, its fix, and the run or test that covers it. Figures are those of the
      - blocks the comparator row
      - Each latch node drives one equal inverter inside the comparator; the DAC hangs on the
        inverter outputs.
-     - comparator bench with the real DAC, both polarities (extracted, 1.087 ns at ss_cold);
+     - comparator bench with the real DAC, both polarities (extracted, 0.890 ns at ss_cold);
        the planted fault stage_s1_threshold_sign
    * - 6
      - At ss, 1.7 V, -20 C the top-plate switch at VTOP = 1.0 V, PMOS inputs near 0.9 V and an
@@ -89,26 +89,26 @@ that held, its fix, and the run or test that covers it. Figures are those of the
        so an offset of 25 mV at G = 1.97 overflows.
      - eats the margin
      - Gain 1.93 +-1.5%, amplifier input offset under 8 mV at 3 sigma.
-     - amplifier_offset bench and its row amp_offset (see R6); point a at 0.95 Vref in the
+     - amplifier_offset bench and its row amp_offset (see R6); point a at 0.94 Vref in the
        residue bench at ss_cold
    * - 12
      - ph2d is an RC delay and ph2e is not, so at ss_cold the settling window shrinks.
      - eats a margin
      - The delayed phase starts from the latch edge; window at least 1.9 ns at ss_cold.
-     - clockgen bench (window_ns 2.33 at ss_cold); amplifier tau at ss_cold is still 0.68 to
+     - clockgen bench (window_ns 2.24 at ss_cold); amplifier tau at ss_cold is still 0.69 to
        0.89 ns against 0.40 ns, listed as settling_tau
    * - 13
      - Rs and the split tails raise amplifier noise to about 150 uV at the input, about 300 uV
        in total.
      - misses a stretch row
      - Budget of 300 uV, stretch row expected unmet.
-     - noise bench (392.2 uV at tt, 456.9 uV at ff_hot, an estimate)
+     - noise bench (384.1 uV at tt, 446.9 uV at ff_hot, an estimate)
    * - 14
      - Comparators, gated steering, balanced DACs, CMOS switches and the clock generator come
        to about 420 MOS against "near 300".
      - misses a requirement
      - Count printed by the converter bench and listed in signoff/pending; trim later.
-     - converter bench mos_count (575), listed as mos_count
+     - converter bench mos_count (590), listed as mos_count
    * - R1
      - Comparator digits reset shortly after the edge that captures them; a routed clock tree
        later than that reset samples reset outputs.
@@ -149,7 +149,7 @@ that held, its fix, and the run or test that covers it. Figures are those of the
      - The 8 mV amplifier offset limit was never checked with mismatch.
      - eats the margin
      - Fixed-seed mismatch bench of the amplifier's input offset, three sigma held to 8 mV.
-     - amplifier_offset bench, row amp_offset: 6.20 mV at three sigma with the 100/0.25 pair
+     - amplifier_offset bench, row amp_offset: 7.95 mV at three sigma with the 100/0.25 pair
        (R9)
    * - R7
      - The stage gains spanned 1.822 (ff_hot) to 1.965 (ss_cold); with radix-2 weights the back end
@@ -158,7 +158,7 @@ that held, its fix, and the run or test that covers it. Figures are those of the
      - Window of 1.88 to 1.98 at every corner and crossing: nfet_01v8 pairs, neutralisers past the
        pair's Cgd, reference at l = 0.5; stages 3 to 6 weighted in the logic at their nominal gain
        of 1.93.
-     - amplifier bench: 1.909 to 1.953 at the sign-off corners (stage 1 extracted), 1.897 to 1.974
+     - amplifier bench: 1.905 to 1.955 at the sign-off corners (stage 1 extracted), 1.891 to 1.974
        at the crossings (make crossings, doc/crossings.md); logic_reset and the converter bench
        with the new weights
    * - R8
@@ -174,6 +174,7 @@ that held, its fix, and the run or test that covers it. Figures are those of the
      - eats the margin of point a
      - Standard-threshold pair of 100/0.25 (25 um2); at l = 0.2 the same width read 9.8 mV.
      - row amp_offset, amplifier_offset bench on the extracted amp_s1 and sampler_s1, 30 samples
+       (7.95 mV)
    * - R10
      - The start-up bench passed with the start-up device removed, because leakage starts the
        reference on a 10 us ramp.
@@ -195,7 +196,8 @@ that held, its fix, and the run or test that covers it. Figures are those of the
      - misses a requirement
      - The sub-DAC's complement inverters were cut in a trial and kept, because the load that
        balances the latch is a copy of the one removed; the floor of the architecture is about 450.
-     - converter bench mos_count; Design notes, section Transistor count; listed as mos_count
+     - converter bench mos_count (590); Design notes, section Transistor count; listed as
+       mos_count
    * - R13
      - The sign-off corners do not cross supply with temperature, nor passives with transistors.
      - may hide a failure
@@ -205,8 +207,8 @@ that held, its fix, and the run or test that covers it. Figures are those of the
      - The first drawn comparator decided wrongly at tt: hundredths of a femtofarad of imbalance
        between the latch nodes' couplings, and 12 fF of wiring on each, slowed or flipped it.
      - blocks the comparator row
-     - Compact redraw with mirror-image crossings (worst imbalance 0.015 fF); 4.29 fF on each latch
-       node.
+     - Compact redraw with mirror-image crossings (worst imbalance now 0.012 fF); 4.34 fF on each
+       latch node.
      - row comparator_decision on the extracted comparator in the comparator and incaline
        configurations; little margin at 1.35 V, listed as comparator_margin
    * - R15
@@ -230,3 +232,8 @@ that held, its fix, and the run or test that covers it. Figures are those of the
      - Tails at 1.03 mA, 15% above the current of a 0.55 V load drop.
      - row residue_fit on the extracted stage 1; amplifier bench cubic1 (-3.2% at ss_cold
        extracted)
+   * - R18
+     - An input 0.13 mV past a stage-1 threshold read 13.5 LSB off the fit at ss_cold.
+     - blocks residue_fit
+     - lvt latch pmos, a summing-node equaliser, a 48 um output short.
+     - row residue_window (0.263 LSB); decision_window listed

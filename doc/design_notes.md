@@ -139,6 +139,71 @@ stage 1's wiring, which stays schematic: the upper comparator takes thlo and thh
 round, so its threshold is -Vref/8. The residue bench reads 4.94 LSB against its two-segment
 fit at ss_cold with it (0.67 LSB without), so the row residue_fit catches it.
 
+## Decisions near a threshold
+
+**Residue off its fit just past a stage-1 threshold at ss_cold.** The residue bench's
+15.6 mV grid never lands within a few millivolts of a threshold. The window bench, which
+steps stage 1 in 0.25 mV steps through both thresholds after its calibration points, read
+13.48 LSB at 127.51 mV, 0.13 mV past the upper threshold, and more than 0.75 LSB for every
+level up to 5.4 mV past the upper threshold and 7.1 mV past the lower one (extracted stage 1
+at ss_cold, 20 fF on each digit line, `signoff sim` on the benches of commit 8992132). The digit crossed mid-supply
+2.35 ns after ph1e fell, after the amplifier's release. Three causes were found, all at
+ss_cold.
+
+- The latch was starved at its metastable point. At ss, 1.7 V, -20 C the pfet_01v8
+  threshold is 0.96 V and the nfet_01v8 one 0.63 V (dc scratch runs), so with both latch
+  nodes near half the supply the latch pmos is off and the nmos barely on. In a scratch
+  comparator bench (schematic, stage-1 DAC as load, 25 fF on the digit output) an input
+  within 10 uV of the switch point left both outputs part-way up for the rest of the cycle
+  and the DAC half moved. The latch pmos are now pfet_01v8_lvt (0.49 V), and the same
+  bench decides 0.14 ns later for each decade closer to the switch point, down to 1 nV.
+- The bottom-plate short came while decisions near a threshold were still regenerating,
+  0.37 ns after the latch in the residue bench (later in the whole converter, where the
+  phase lines are heavier). From then on the threshold pair pushes against an upper
+  decision with Vref/4. A probe 1 uV past the threshold held the latch nodes 7 mV apart at
+  0.86 V for 0.8 ns. The comparator now has an nfet (eq) across its summing nodes, driven
+  with the short, so the latch finishes on what it has integrated. Tried by editing the
+  extracted netlist, it took the error 10 uV past the threshold from 1.16 to 0.53 LSB.
+- The 16 um output short had 0.19 V of overdrive at ss_cold, about 1 kohm against the
+  1.2 kohm of 2 RL. By hand estimate the output in reset followed the input at about half
+  the gain with a time constant near 0.4 ns, so a DAC move up to a nanosecond before the
+  release was still partly missing at the release, and 6 to 8% of that survived to the
+  sample. With an ideal
+  20 ohm short in parallel the error stayed flat for every decision up to 1.33 ns after
+  ph1e. The stage-1 short is 48 um and the stage-2 one 32 um. An lvt short of the same
+  width turned off later in the ph2d edge and moved the release 76 ps, so the shorts stay
+  standard, and the delayed phases' inverters were widened (with the first inverter of each
+  chain at its old width the release came 0.35 ns late, amplifier bench on the schematic). The release now comes 1.72 ns after the
+  latch at ss_cold (amplifier bench), within 20 ps of its old time.
+
+The strong short removes the head start that the old one gave the output at the release
+(about 45% of its final value by estimate), so the settled stage-1 gain fell 1.4% at ss_cold,
+0.6% at tt and 0.15% at ff_hot (amplifier bench, extracted amp_s1). The degeneration went from
+7.3 to 7.25 um. In amp_s1 the short is six fingers of 8 um where the old two were, with the
+output rails run on over it.
+
+With the three changes the window bench reads 0.26 LSB (row residue_window, stage_s1
+configuration, sign-off run of 2026-12-21). An in-situ
+bisection of the same circuit (extracted stage 1, 20 fF digit lines, ss_cold, nanovolt
+steps found by bisection) gives the residue error against the distance past the upper
+threshold:
+
+| Distance | 1 mV | 100 uV | 10 uV | 1 uV | 100 nV | 10 nV | 1 nV |
+|---|---|---|---|---|---|---|---|
+| Error (LSB) | -0.11 | +0.10 | +0.54 | +1.33 | +2.38 | +3.65 | +5.22 |
+| Digit at mid-supply after ph1e (ns) | 0.99 | 1.17 | 1.34 | 1.51 | 1.69 | 1.86 | 2.04 |
+
+The lower threshold reads -0.37, -1.60 and -5.48 LSB at 100 uV, 1 uV and 1 nV. Inputs on
+the near side of a threshold stay within 0.17 LSB. No latch bounds its decision time for
+every input, so a window remains: about 5 uV on each side of each threshold for 0.75 LSB,
+and 30 to 100 nV for 3 LSB. With an input spread evenly over the full scale, about 2 in
+100,000 conversions fall in the first and 1 to 4 in 10 million in the second. On the
+schematic the same bisection stays under 0.53 LSB down to 1 nV, with 0.125 ns a decade
+against 0.174 ns on the extracted comparator, whose latch and summing nodes carry 4.3 and
+4.5 fF of wiring. An lvt pmos on the DAC's rising half and a release 0.2 ns later were
+each tried on the schematic; each bought about half to one decade and neither was kept.
+The window is listed (decision_window).
+
 ## Amplifiers and bias
 
 **A model bin failed at ss.** A pfet of w = 0.42, l = 20 stopped ngspice with "Pclm not
@@ -203,7 +268,8 @@ extracted stage 1).
 **Settling slower with the larger pair.** tau at ss_cold is 0.76 ns in stage 1 and 0.87 ns in
 stage 3 (amplifier bench), against 0.40 ns in the Incaline architecture (section Stage). The
 loss is a gain error, calibrated in stages 1 and 2 and inside the stage-gain window for the
-others.
+others. That holds only while the DAC has moved before the release and the output short
+leaves no trace of the state before it (see Decisions near a threshold).
 
 **Extracted amplifier.** The drawn amp_s1 reads 1.918, 1.851 and 1.934 at tt, ss_cold and
 ff_hot (amplifier bench, extracted amp_s1 with the other cells schematic), 1.1 to 1.3% lower
@@ -227,13 +293,20 @@ at tt with a 0.63 V drop, so the output swing is a smaller part of the pair's cu
 A first pair of 100/0.2 at that current read 0.365 LSB (extracted stage 1 at ss_cold) but 9.80 mV
 of offset at three sigma (amplifier_offset bench at tt, 30 samples). The pair is 100/0.25
 (25 um2): 6.20 mV at three sigma (sigma 2.05 mV) and a stage-gain sigma of 0.030 under mismatch.
+The comparator's new devices and the wider output short renumber the mismatch draws, and the
+same row now reads 7.95 mV (mean 0.81 mV, sigma 2.38 mV, stage-gain sigma 0.031, sign-off run
+of 2026-12-21), 0.05 mV inside its limit. Without mismatch the amplifier bench reads 0.19 mV of
+offset at tt with the old short and 0.20 mV with the new one, so the short brings no offset of
+its own.
 The degeneration strips were set against the extracted amplifier: at 7.85 um the stage-1 gains
 read 1.838, 1.863 and 1.867 at ss_cold, tt and ff_hot (amplifier bench, extracted amp_s1), below
 the window; at 7.3 um with the final pair they read 1.925, 1.953 and 1.929, with a cubic term of
--3.2% at ss_cold. Over the three stages, the sign-off corners and the five crossings the gains
-now span 1.897 to 1.974 (amplifier bench and make crossings, 2026-12-21, doc/crossings.md).
-The extracted stage 1 now reads a residue fit of 0.385 LSB at ss_cold (stage
-gain 1.939, thresholds +-132.8 mV; residue bench of the stage_s1 configuration, 2026-12-21).
+-3.2% at ss_cold. With the stronger output short the strips are 7.25 um, and the stage-1 gains
+read 1.905, 1.949 and 1.933 at ss_cold, tt and ff_hot. Over the three stages, the sign-off
+corners and the five crossings the gains span 1.891 to 1.974 (amplifier bench and make crossings,
+2026-12-21, doc/crossings.md). The extracted stage 1 reads a residue fit of 0.345 LSB at
+ss_cold (stage gain 1.915; residue bench of the stage_s1 configuration, sign-off run of
+2026-12-21).
 
 **Bench switches distorting the result.** lvt NMOS top-plate switches with the body at vss had
 negative overdrive at VTOP at ss_cold, about 5 kohm, and left a 1 to 2 ns settling tail. The
@@ -275,22 +348,23 @@ of the single-shot point error in the SNDR budget and is left to the model.
 
 ## Transistor count
 
-The converter has 575 MOS (converter bench, mos_count) against the specification's "near 300":
-comparators 255 (15 of 17), samplers 112 (stage 1 46, stage 2 30, stages 3 to 6 9 each), sub-DAC
+The converter has 590 MOS (converter bench, mos_count) against the specification's "near 300":
+comparators 270 (15 of 18), samplers 112 (stage 1 46, stage 2 30, stages 3 to 6 9 each), sub-DAC
 drivers 72 (12 a stage), amplifiers 42 (7 a stage), clock generator 40, line buffers 28, bias 12
 and threshold chains 14 (7 in each of stage and flash chains). The count below is an estimate from
 the netlists, not a drawn or simulated design.
 
-The floor of this architecture, with each function at its smallest known form, is about 450:
+The floor of this architecture, with each function at its smallest known form, is about 460:
 a StrongARM with two input pairs for its differential threshold needs 11 MOS (four inputs, tail,
-four latch devices, two resets), so 15 of them are 165; the samplers stay at 112, since the
+four latch devices, two resets) and one more for the summing-node equaliser where a bottom-plate
+short follows the latch, so the 12 stage comparators and the 3 flash ones are 177; the samplers stay at 112, since the
 stage-1 bootstrap and the gated steering of stages 1 and 2 carry the calibration; the DACs
 lose their complement inverters only where the redundancy covers the offset that the cut
 brings (stages 3 to 6, 16 MOS, see Sub-DAC above), 56; and amplifiers 42, clock generator 40,
-line buffers 28, bias 12 and chains 14 stay. That sums to 469. A lighter comparator for stages
+line buffers 28, bias 12 and chains 14 stay. That sums to 481. A lighter comparator for stages
 3 to 6 and the flash, whose thresholds may be off by tens of millivolts within the
-redundancy (one pair with the threshold as a capacitive offset, about 9 MOS), takes 22 more
-off, to about 447.
+redundancy (one pair with the threshold as a capacitive offset), takes about 22 more off, to
+about 460.
 
 A count near 300 would need functions that this architecture keeps separately to be shared
 or removed: for example one comparator pair a stage with its threshold switched, the DAC
@@ -318,14 +392,14 @@ halves are exact mirrors (largest imbalance 0.013 fF). Two spines a net were tri
 dropped: the latch-to-latch coupling rose to 7.95 fF and ss_cold reached 1.58 ns. A tail
 coupling of 0.5 fF onto the threshold nodes made ff_hot decide wrongly at 0.8 V, and moving
 the threshold spines outward raised their coupling to clk (ss_cold 1.546 ns); vss shield
-spines on metal4 now sit between the threshold and clock spines. The drawn comparator decides
+spines on metal4 now sit between the threshold and clock spines. That drawing decided
 in 0.819, 1.396 and 0.584 ns at tt, ss_cold and ff_hot (0.449, 0.772 and 0.359 ns on the
 schematic); 12.35 fF of wiring on each latch node makes the difference.
 
-**Little margin at 5 mV and 1.35 V (open).** At 1.35 V common mode the schematic comparator
-itself decides wrongly at 5 mV overdrive once one latch node carries 0.03 fF more coupling to
-the opposite summing node than its mirror (0.01 to 0.015 fF still passes, runs at tt with an
-added capacitor). The layout meets the row, but a redraw near the latch or another extractor
+**Little margin at 5 mV and 1.35 V (open).** At 1.25 and 1.35 V common mode the schematic
+comparator itself decides wrongly at 5 mV overdrive once one latch node carries 0.03 fF more
+coupling to the opposite summing node than its mirror (0.02 fF still passes; runs at tt with an
+added capacitor, on the comparator with the lvt latch and the equaliser). The layout meets the row, but a redraw near the latch or another extractor
 can flip it. Less latch offset leaking through the input pairs at high common mode would give
 real margin.
 
@@ -340,9 +414,9 @@ ss_cold). The comparator was redrawn compactly (170.9 um2 against 678.6 um2): in
 two shared-diffusion rows with one finger of each device in each row, the latch in two facing
 rows with its inverters and resets beside it, summing nodes on metal3 through the gap between
 the latch NMOS and PMOS, latch nets crossing at the centre as mirror-image steps. The latch
-nodes now carry 4.29 fF, the summing nodes 4.25 fF, and the worst mirror imbalance is
-0.015 fF (sump and sumn to tail). It decides in 0.623, 1.086 and 0.442 ns (comparator bench on
-the extracted comparator, capdac_s1 and thresholds), and the stage thresholds sit at
+nodes carried 4.29 fF, the summing nodes 4.25 fF, and the worst mirror imbalance was
+0.015 fF (sump and sumn to tail). It decided in 0.623, 1.086 and 0.442 ns (comparator bench on
+the extracted comparator, capdac_s1 and thresholds), and the stage thresholds sat at
 +-148.4 mV (residue bench at ss_cold).
 
 A drawing whose every coupling pair was within 0.0144 fF still failed: its totals were
@@ -355,9 +429,24 @@ or metal2 bridge for the latch crossing, metal2 summing wires beside the thresho
 (0.135 fF), a metal3 and metal4 stacked crossing (0.127 fF on vss) and a vdd shield in the latch
 channel (0.023 fF) were each tried and dropped. Of the remaining delay at ss_cold, 0.059 ns
 comes from the 1.46 fF between the latch nodes and 0.055 ns from the fingers that the
-common-centroid split makes narrower than the schematic's devices. The offset sigma of the
-drawn comparator is 17.9 mV at 0.9 V and 22.3 mV at 1.25 V (comparator_offset bench at tt,
+common-centroid split makes narrower than the schematic's devices. The offset sigma of that
+drawing was 17.9 mV at 0.9 V and 22.3 mV at 1.25 V (comparator_offset bench at tt,
 30 samples); the first drawing gave 18.7 mV and one wrong decision at 1.25 V.
+
+**Comparator redrawn for the lvt latch and the equaliser.** The lvt latch pmos are 0.05 um
+longer and their generated well is wider, so in place they came 0.245 um from the output
+inverters' diffusion and their well 0.315 um from the latch nmos. They moved 0.025 um outward,
+so their drain strips and the latch crossing stay where they were, and the output inverters
+moved 0.05 um outward. The equaliser sits at the centre between the two summing links, turned
+a quarter so that its gate runs midway between them, because the links cross point-symmetrically
+and an upright device put 0.227 fF of eq onto sump against 0.187 fF onto sumn. Its position and
+that of the eq wire were set against the extraction, and eq now couples 0.1075 and 0.1070 fF to
+the two summing nodes. The latch nodes carry 4.34 fF, the summing nodes 4.50 fF (the device
+itself adds most of the 0.25 fF), and the worst mirror imbalance of the latch and summing nodes
+is 0.012 fF (sump and sumn to tail). The cell keeps its 170.9 um2. It decides in 0.683, 0.890
+and 0.579 ns at tt, ss_cold and ff_hot with 20 fF on each digit line (comparator bench), and
+its offset sigma is 15.0 mV at 0.9 V and 17.3 mV at 1.25 V (comparator_offset bench at tt,
+30 samples), both in the sign-off run of 2026-12-21.
 
 **Stage-1 capacitor array.** The first array (Cs and the four halves interleaved in a 7 by 9
 core inside a ring of 36 dummies) ran topp and topn tracks side by side between rows, 36 fF
