@@ -237,3 +237,9 @@ of 2026-12-21 on commit ddda93d unless another bench is named.
      - blocks residue_fit
      - lvt latch pmos, a summing-node equaliser, a 48 um output short.
      - row residue_window (0.263 LSB); decision_window listed
+   * - R19
+     - The interface table let the input move before the input switches open and let BLANK be a
+       pulse.
+     - wrong digits, no calibration
+     - Rows give the hold time and six cycles.
+     - README, section Interfaces

@@ -205,13 +205,13 @@ packages in `requirements.txt`. `.ci/run` installs the rest and calls `make test
 
 | Pin | Direction | Level |
 |---|---|---|
-| VINP, VINN | analog in | 0.9 V common mode, +-0.25 V each, 25 ohm source |
+| VINP, VINN | analog in | 0.9 V common mode, +-0.25 V each, 25 ohm source. Each level must be at the pins before the CLK falling edge that samples it and must hold past that edge until the stage-1 input switches open with the fall of ph1, 0.54 ns later at tt, 0.69 ns at ss_cold and 0.46 ns at ff_hot (clockgen bench). The residue benches set each level 5 ns ahead of that edge and hold it for 3 ns after it. |
 | VREFP, VREFN | reference | 1.4 V and 0.4 V, decoupled with 100 pF |
 | VTOP | reference | 1.0 V, top-plate reset and amplifier input common mode |
 | VCAL0, VCAL1, VCAL2 | reference | 0.300, 0.425, 0.550 V |
 | IBIAS | bias | 20 uA into the core |
 | CLK | clock | 125 MHz, full swing |
-| BLANK | logic in | a rising edge starts one calibration of six cycles |
+| BLANK | logic in | held high for at least six cycles. Its rising edge starts one calibration of six cycles, and a BLANK that falls sooner drops the incomplete set without raising CAL_FAULT. |
 | RST_N | logic in | asynchronous reset to nominal correction parameters |
 | DOUT[7:0], VALID | logic out | a word six cycles after its sample; VALID low for calibration samples |
 | CAL_FAULT | logic out | high after a measured set failed its range check and was dropped |
