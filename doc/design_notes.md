@@ -204,6 +204,11 @@ against 0.174 ns on the extracted comparator, whose latch and summing nodes carr
 each tried on the schematic; each bought about half to one decade and neither was kept.
 The window is listed (decision_window).
 
+The converter at ss_cold with the three fixed-seed mismatch samples of its row read 3, 2, 4
+and 3 LSB (nominal, samples 1 to 3) before the repair, and 2 LSB in each after it (converter
+bench with the 61/128 sine and 20 fF digit lines). The worst code before, +346.8 mV in
+sample 2, lies far from a stage-1 threshold and was not traced.
+
 ## Amplifiers and bias
 
 **A model bin failed at ss.** A pfet of w = 0.42, l = 20 stopped ngspice with "Pclm not
